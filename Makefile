@@ -1,0 +1,64 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BUILD := build
+GEN := $(BUILD)/gen/windo-gen
+CELLS := $(sort $(basename $(notdir $(wildcard sticks/*.cpp))))
+APT_PACKAGES := cmake g++ make libboost-graph-dev
+TOOLS := magic ngspice signoff
+
+MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
+GDSS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
+
+.PHONY: all deps gen views release-views test check clean
+
+all: deps views
+
+# apt for what the machine may lack; the EDA tools come with the machine's image
+deps:
+	@missing=""; \
+	for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "deps: installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
+	fi
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "deps: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -f $(MAGICRC) || { echo "deps: no sky130A under $(PDK_ROOT)" >&2; exit 1; }
+
+gen: $(GEN)
+
+$(GEN): $(wildcard gen/CMakeLists.txt gen/src/* sticks/*.cpp)
+	cmake -S gen -B $(BUILD)/gen -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake --build $(BUILD)/gen -j2 >/dev/null
+
+$(BUILD)/mag/%.mag: $(GEN)
+	@mkdir -p $(BUILD)/mag $(BUILD)/logs
+	$(GEN) $* -o $@ 2> $(BUILD)/logs/$*.gen.log || { cat $(BUILD)/logs/$*.gen.log; exit 1; }
+
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(BUILD)/mag/%.mag magic/views.tcl
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/logs
+	WINDO_CELL=$* WINDO_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl \
+	  </dev/null >$(BUILD)/logs/$*.views.log 2>&1 || { cat $(BUILD)/logs/$*.views.log; exit 1; }
+	@test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
+
+views: $(MAGS) $(GDSS) $(LEFS)
+
+# committed copies change only here, so signoff's rebuilt check can catch a stale one
+release-views: views
+	cp $(MAGS) mag/
+	cp $(LEFS) lef/
+
+test: $(GEN)
+	cd $(BUILD)/gen && ctest --output-on-failure
+
+check: views test
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run signoff/windo.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,163 @@
+#include "generate.hpp"
+
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include "magwriter.hpp"
+#include "place.hpp"
+#include "router.hpp"
+#include "rules.hpp"
+
+namespace windo {
+
+using namespace rules;
+
+namespace {
+
+bool on_track(const GridNode& node) {
+    return (node.i * kRoutePitchX - kTrackOffsetX) % kTrackPitchX == 0 &&
+           (node.j * kRoutePitchY - kTrackOffsetY) % kTrackPitchY == 0;
+}
+
+// a pin sits on the kit's li1 track grid, clear of the rails
+bool pin_site(const CellLayout& cell, const GridNode& node) {
+    const int y = node.j * kRoutePitchY;
+    return on_track(node) && y >= 3 * kRoutePitchY && y <= cell.height - 3 * kRoutePitchY;
+}
+
+}  // namespace
+
+CellLayout generate(const Stick& stick, std::vector<std::string>& log, const RouteLimits& limits) {
+    CellLayout cell = place(stick);
+    for (const auto& note : cell.notes)
+        log.push_back("place: " + note);
+
+    RouteProblem problem;
+    problem.columns = cell.columns_x();
+    problem.rows = cell.rows_y();
+    problem.width = cell.width;
+    problem.height = cell.height;
+    problem.nets = cell.nets;
+    problem.terminals = cell.terminals;
+    for (const auto& shape : cell.shapes)
+        if (shape.net >= 0 && (shape.layer == Layer::locali || shape.layer == Layer::viali ||
+                               shape.layer == Layer::metal1 || shape.layer == Layer::via1 || shape.layer == Layer::metal2 ||
+                               shape.layer == Layer::ndiffc || shape.layer == Layer::pdiffc || shape.layer == Layer::polycont))
+            problem.fixed.push_back(shape);
+
+    // a port that has no terminal on the track grid is routed to one
+    for (std::size_t n = 0; n < cell.nets.size(); ++n) {
+        if (!cell.needs_pin[n])
+            continue;
+        bool placed = false;
+        for (const auto& terminal : cell.terminals[n])
+            for (const auto& node : terminal.nodes)
+                placed = placed || pin_site(cell, node);
+        if (placed)
+            continue;
+        Terminal pin;
+        pin.what = "pin of " + cell.nets[n];
+        pin.alternatives = true;
+        for (int i = 1; i <= problem.columns; ++i)
+            for (int j = 1; j <= problem.rows; ++j)
+                if (pin_site(cell, GridNode{i, j}))
+                    pin.nodes.push_back(GridNode{i, j});
+        problem.terminals[n].push_back(pin);
+    }
+
+    const RouteResult routes = route(problem, limits);
+    for (const auto& line : routes.log)
+        log.push_back("route: " + line);
+    std::ostringstream summary;
+    summary << "route: " << routes.passes << " passes, cost " << routes.cost;
+    log.push_back(summary.str());
+    for (const auto& shape : routes.shapes)
+        cell.shapes.push_back(shape);
+
+    for (std::size_t n = 0; n < cell.nets.size(); ++n) {
+        if (!cell.needs_pin[n])
+            continue;
+        const GridNode* site = nullptr;
+        for (const auto& terminal : cell.terminals[n])
+            for (const auto& node : terminal.nodes)
+                if (!site && pin_site(cell, node))
+                    site = &node;
+        if (!site && n < routes.nodes.size())
+            for (const auto& step : routes.nodes[n])
+                if (!site && step.layer == li && pin_site(cell, step.node))
+                    site = &step.node;
+        if (!site)
+            throw RouteError("router: port " + cell.nets[n] + " has no pin on the track grid", {cell.nets[n]});
+        Label label;
+        label.layer = Layer::locali;
+        label.rect = Rect::centred(site->i * kRoutePitchX, site->j * kRoutePitchY, kLiWidth, kLiWidth);
+        label.text = cell.nets[n];
+        for (const auto& port : cell.ports)
+            if (port.net == int(n)) {
+                label.port_index = port.index;
+                label.port_class = port.klass;
+                label.port_use = port.use;
+            }
+        cell.labels.push_back(label);
+    }
+    return cell;
+}
+
+int write_cell(const Stick& stick, const std::string& path, std::ostream& log, const RouteLimits& limits) {
+    std::vector<std::string> lines;
+    const std::string cell = stick.cell;
+    try {
+        const CellLayout layout = generate(stick, lines, limits);
+        std::ostringstream text;
+        write_mag(layout, text);
+        for (const auto& line : lines)
+            log << cell << ": " << line << "\n";
+        std::ofstream file(path);
+        file << text.str();
+        file.close();
+        if (!file)
+            throw std::runtime_error("cannot write " + path);
+    } catch (const RouteError& error) {
+        for (const auto& line : lines)
+            log << cell << ": " << line << "\n";
+        log << "windo-gen: " << cell << ": " << error.what() << "\n";
+        for (const auto& net : error.nets())
+            log << "windo-gen: " << cell << ": unrouted net " << net << "\n";
+        log << "windo-gen: " << path << " not written\n";
+        return 1;
+    } catch (const std::exception& error) {
+        log << "windo-gen: " << cell << ": " << error.what() << "\n";
+        log << "windo-gen: " << path << " not written\n";
+        return 1;
+    }
+    return 0;
+}
+
+int generator_main(int argc, char** argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    if (args.size() == 1 && args[0] == "--list") {
+        for (const auto& [name, maker] : stick_registry())
+            std::cout << name << "\n";
+        return 0;
+    }
+    if (args.size() != 3 || args[1] != "-o") {
+        std::cerr << "usage: windo-gen CELL -o FILE.mag | windo-gen --list\n";
+        return 2;
+    }
+    const auto found = stick_registry().find(args[0]);
+    if (found == stick_registry().end()) {
+        std::cerr << "windo-gen: no stick for cell " << args[0] << "\n";
+        return 2;
+    }
+    try {
+        return write_cell(found->second(), args[2], std::cerr);
+    } catch (const std::exception& error) {
+        std::cerr << "windo-gen: " << args[0] << ": " << error.what() << "\n";
+        std::cerr << "windo-gen: " << args[2] << " not written\n";
+        return 1;
+    }
+}
+
+}  // namespace windo

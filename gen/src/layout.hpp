@@ -1,0 +1,67 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "geometry.hpp"
+
+namespace windo {
+
+struct GridNode {
+    int i = 0;   // x = i * kRoutePitchX
+    int j = 0;   // y = j * kRoutePitchY
+    bool operator==(const GridNode& o) const { return i == o.i && j == o.j; }
+    bool operator<(const GridNode& o) const { return i < o.i || (i == o.i && j < o.j); }
+};
+
+// one place a net must be joined at; reaching any of its nodes is enough. The nodes of a pad
+// are one piece of metal already, while alternatives are separate places of which one is taken.
+struct Terminal {
+    std::vector<GridNode> nodes;
+    std::string what;
+    bool alternatives = false;
+};
+
+struct Port {
+    std::string name;
+    int net = -1;
+    int index = 0;
+    std::string klass;   // input, output, bidirectional
+    std::string use;     // signal, power, ground
+};
+
+struct Label {
+    Layer layer;
+    Rect rect;
+    std::string text;
+    int port_index = 0;      // 0 for a plain label
+    std::string port_class;
+    std::string port_use;
+    bool abutment = false;
+};
+
+struct CellLayout {
+    std::string cell;
+    std::string source;      // the stick file, for the generator's own note
+    int width = 0;
+    int height = 0;
+    std::vector<std::string> nets;
+    std::vector<Port> ports;
+    std::vector<Shape> shapes;
+    std::vector<Label> labels;
+    std::vector<std::vector<Terminal>> terminals;   // per net
+    std::vector<bool> needs_pin;                    // per net: a signal port
+    std::vector<std::string> probes;
+    std::vector<std::string> notes;                 // placement facts for the log
+
+    int net_id(const std::string& name) const {
+        for (std::size_t k = 0; k < nets.size(); ++k)
+            if (nets[k] == name)
+                return int(k);
+        return -1;
+    }
+    int columns_x() const;   // router grid columns 1 .. columns_x()
+    int rows_y() const;      // router grid rows 1 .. rows_y()
+};
+
+}  // namespace windo

@@ -1,0 +1,57 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "layout.hpp"
+
+namespace windo {
+
+class RouteError : public std::runtime_error {
+public:
+    RouteError(const std::string& what, std::vector<std::string> nets)
+        : std::runtime_error(what), nets_(std::move(nets)) {}
+    const std::vector<std::string>& nets() const { return nets_; }
+
+private:
+    std::vector<std::string> nets_;
+};
+
+// routing layers, bottom up
+enum RouteLayer { li = 0, m1 = 1, m2 = 2, route_layers = 3 };
+
+struct RouteProblem {
+    int columns = 0;      // grid nodes i = 1 .. columns
+    int rows = 0;         // grid nodes j = 1 .. rows
+    int width = 0;        // cell outline, nm
+    int height = 0;
+    std::vector<std::string> nets;
+    std::vector<Shape> fixed;                        // conductors already drawn, with their nets
+    std::vector<std::vector<Terminal>> terminals;    // per net; nodes are on li1
+};
+
+struct RouteStep {
+    int layer;
+    GridNode node;
+};
+
+struct RouteResult {
+    std::vector<Shape> shapes;                       // new wires, contacts and vias
+    std::vector<std::vector<RouteStep>> nodes;       // per net, every node it occupies
+    long cost = 0;
+    int passes = 0;
+    std::vector<std::string> log;
+};
+
+struct RouteLimits {
+    int passes;
+    long expansions;
+};
+
+RouteLimits default_limits();
+
+// Routes every net of the problem, or throws RouteError naming the nets left unjoined.
+RouteResult route(const RouteProblem& problem, const RouteLimits& limits = default_limits());
+
+}  // namespace windo

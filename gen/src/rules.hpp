@@ -1,0 +1,104 @@
+#pragma once
+
+// Every length is in nanometres. Each constant carries the name of the rule in the
+// kit's DRC deck that it serves, or says that it is a template value.
+
+namespace windo::rules {
+
+// template
+constexpr int kManufacturingGrid = 5;
+constexpr int kSiteWidth = 460;          // unithd
+constexpr int kCellHeight = 2720;
+constexpr int kTrackPitchX = 460;        // kit li1 track grid, pins sit on it
+constexpr int kTrackPitchY = 340;
+constexpr int kTrackOffsetX = 230;
+constexpr int kTrackOffsetY = 170;
+constexpr int kRoutePitchX = 230;        // half tracks, so gates and contacts are both on the grid
+constexpr int kRoutePitchY = 170;
+constexpr int kRailWidthMet1 = 480;
+constexpr int kRailWidthLi = 170;
+constexpr int kNwellBottom = 1305;
+constexpr int kNwellTop = 2910;
+constexpr int kNwellOverhang = 190;
+constexpr int kNsdmBottom = -190;
+constexpr int kNsdmTop = 1015;
+constexpr int kPsdmBottom = 1355;
+constexpr int kPsdmTop = 2910;
+constexpr int kHvtpBottom = 1250;
+constexpr int kHvtpTop = 2720;
+constexpr int kPwellInset = 25;
+constexpr int kPwellBottom = 105;
+constexpr int kPwellTop = 1015;
+
+// device rows
+constexpr int kNDiffBottom = 235;        // poly.8 endcap plus poly.2 to the mirrored row
+constexpr int kPDiffTop = 2485;
+constexpr int kNContactY = 425;          // leaves li1 row 850 free over the n strip
+constexpr int kPContactY = 2295;
+constexpr int kEdgeNode = 460;           // first node from a cell side, difftap.3 across the abutment
+
+// diffusion
+constexpr int kDiffWidthMin = 150;       // difftap.1
+constexpr int kDiffSpacing = 270;        // difftap.3
+constexpr int kNDiffToNwell = 340;       // difftap.9
+constexpr int kNwellEnclosePDiff = 180;  // difftap.8
+constexpr int kDeviceWidthMin = 420;     // smallest width the kit's models bin without special devices
+
+// poly
+constexpr int kPolyWidthMin = 150;       // poly.1a
+constexpr int kPolySpacing = 210;        // poly.2
+constexpr int kPolyToDiff = 75;          // poly.4
+constexpr int kDiffBeyondGate = 250;     // poly.7
+constexpr int kPolyEndcap = 130;         // poly.8
+
+// licon
+constexpr int kLicon = 170;              // licon.1
+constexpr int kLiconSpacing = 170;       // licon.2
+constexpr int kDiffEncloseLicon = 40;    // licon.5a
+constexpr int kDiffEncloseLiconOneWay = 60;   // licon.5c
+constexpr int kPolyEncloseLicon = 50;    // licon.8
+constexpr int kPolyEncloseLiconOneWay = 80;   // licon.8a
+constexpr int kPolyLiconToPDiff = 235;   // licon.9 with psdm.5a
+constexpr int kLiconToGate = 50;         // licon.11, inside areaid.sc
+constexpr int kPolyLiconToDiff = 190;    // licon.14
+
+// li1
+constexpr int kLiWidth = 170;            // li.1
+constexpr int kLiSpacing = 170;          // li.3
+constexpr int kLiEncloseLiconOneWay = 80; // li.5
+constexpr long kLiAreaMin = 56100;       // li.6, in nm2
+
+// mcon and met1
+constexpr int kMcon = 170;               // ct.1
+constexpr int kMconSpacing = 190;        // ct.2
+constexpr int kMet1Width = 140;          // met1.1
+constexpr int kMet1Spacing = 140;        // met1.2
+constexpr int kMet1EncloseMcon = 30;     // met1.4
+constexpr int kMet1EncloseMconOneWay = 60; // met1.5
+constexpr long kMet1AreaMin = 83000;     // met1.6, in nm2
+
+// via1 and met2, as Magic draws via1 (cut plus via.4a on each side)
+constexpr int kVia1Drawn = 260;          // via.1a plus two via.4a
+constexpr int kVia1DrawnSpacing = 60;    // via.2 less two via.4a
+constexpr int kMet1EncloseVia1OneWay = 30;  // via.5a less via.4a
+constexpr int kMet2Width = 140;          // met2.1
+constexpr int kMet2Spacing = 140;        // met2.2
+constexpr int kMet2EncloseVia1OneWay = 30;  // met2.5 less met2.4
+
+// router costs, in arbitrary units per step
+constexpr int kCostLiStep = 10;
+constexpr int kCostMet1Step = 14;
+constexpr int kCostMet2Step = 60;
+constexpr int kCostMcon = 60;
+constexpr int kCostVia1 = 2000;
+constexpr int kCostMet1InCell = 40;      // penalty per met1 node, so li1 is used first
+constexpr int kCostNearOtherNet = 6;     // a node one spacing halo from another net's shape
+constexpr int kCostNotch = 40;          // a gap to the net's own material, which the path may still fill
+constexpr int kCostConflict = 2000;      // a node that breaks spacing to another routed net
+constexpr int kCostHistory = 300;        // added per earlier conflict at a node
+constexpr int kRipUpPasses = 12;
+constexpr int kSelfClashRetries = 40;    // paths tried per connection before it counts as blocked
+constexpr long kExpansionCap = 400000;   // A* node expansions per connection
+constexpr long kPlacementSteps = 200000; // contact placement search steps per cell
+
+}  // namespace windo::rules

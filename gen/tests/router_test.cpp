@@ -1,0 +1,133 @@
+#define BOOST_TEST_MODULE router
+#include <boost/test/included/unit_test.hpp>
+
+#include <algorithm>
+
+#include "router.hpp"
+#include "rules.hpp"
+
+using namespace windo;
+using namespace windo::rules;
+
+namespace {
+
+RouteProblem grid(int columns, int rows) {
+    RouteProblem problem;
+    problem.columns = columns;
+    problem.rows = rows;
+    problem.width = (columns + 1) * kRoutePitchX;
+    problem.height = (rows + 1) * kRoutePitchY;
+    return problem;
+}
+
+Rect node_box(int i, int j, int w) { return Rect::centred(i * kRoutePitchX, j * kRoutePitchY, w, w); }
+
+Terminal at(std::vector<GridNode> nodes, const std::string& what) { return Terminal{std::move(nodes), what}; }
+
+// a wall of another net's li1 at column 4, rows 3 and 4; the finish is either beside the start's row
+// (ten steps round the top of the wall) or in the bottom row (nine steps below it)
+RouteProblem detour(bool reversed, bool alternatives_reversed) {
+    RouteProblem problem = grid(7, 8);
+    problem.nets = {"a", "wall"};
+    problem.fixed.push_back(Shape{Layer::locali, node_box(4, 3, kLiWidth).unite(node_box(4, 4, kLiWidth)), 1});
+    std::vector<GridNode> ends = {GridNode{7, 4}, GridNode{7, 1}};
+    if (alternatives_reversed)
+        std::reverse(ends.begin(), ends.end());
+    Terminal start = at({GridNode{1, 4}}, "start");
+    Terminal finish = at(ends, "finish");
+    finish.alternatives = true;
+    problem.terminals = {reversed ? std::vector<Terminal>{finish, start} : std::vector<Terminal>{start, finish}, {}};
+    return problem;
+}
+
+std::vector<GridNode> li_nodes(const RouteResult& result, int net) {
+    std::vector<GridNode> nodes;
+    for (const auto& step : result.nodes[net])
+        if (step.layer == li)
+            nodes.push_back(step.node);
+    std::sort(nodes.begin(), nodes.end());
+    return nodes;
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(cheaper_route_whichever_order) {
+    const RouteResult first = route(detour(false, false));
+    const auto nodes = li_nodes(first, 0);
+    for (const auto& node : nodes)
+        BOOST_CHECK(node.j <= 4);
+    BOOST_CHECK(std::find(nodes.begin(), nodes.end(), GridNode{7, 1}) != nodes.end());
+    BOOST_CHECK(std::find(nodes.begin(), nodes.end(), GridNode{7, 4}) == nodes.end());
+    BOOST_CHECK_EQUAL(nodes.size(), 10u);
+    for (bool reversed : {false, true})
+        for (bool alternatives : {false, true}) {
+            const RouteResult other = route(detour(reversed, alternatives));
+            BOOST_CHECK_EQUAL(other.cost, first.cost);
+            BOOST_CHECK(li_nodes(other, 0) == nodes);
+        }
+}
+
+BOOST_AUTO_TEST_CASE(terminal_outside_grid_fails) {
+    RouteProblem problem = grid(4, 4);
+    problem.nets = {"a"};
+    problem.terminals = {{at({GridNode{1, 1}}, "inside"), at({GridNode{5, 2}}, "outside")}};
+    try {
+        route(problem);
+        BOOST_FAIL("a terminal outside the grid was accepted");
+    } catch (const RouteError& error) {
+        BOOST_CHECK(std::string(error.what()).find("outside the grid") != std::string::npos);
+        BOOST_REQUIRE_EQUAL(error.nets().size(), 1u);
+        BOOST_CHECK_EQUAL(error.nets().front(), "a");
+    }
+}
+
+BOOST_AUTO_TEST_CASE(terminal_with_no_node_fails) {
+    RouteProblem problem = grid(4, 4);
+    problem.nets = {"a"};
+    problem.terminals = {{at({GridNode{1, 1}}, "inside"), at({}, "nowhere")}};
+    BOOST_CHECK_THROW(route(problem), RouteError);
+}
+
+// two nets that must cross where only li1 is free never settle, however many passes run
+BOOST_AUTO_TEST_CASE(crossing_nets_reported_by_name_after_the_passes) {
+    RouteProblem problem = grid(5, 5);
+    problem.nets = {"east", "north", "cover"};
+    const Rect all{0, 0, problem.width, problem.height};
+    problem.fixed.push_back(Shape{Layer::metal1, all, 2});
+    problem.fixed.push_back(Shape{Layer::metal2, all, 2});
+    problem.terminals = {{at({GridNode{1, 3}}, "west end"), at({GridNode{5, 3}}, "east end")},
+                         {at({GridNode{3, 1}}, "south end"), at({GridNode{3, 5}}, "north end")},
+                         {}};
+    for (int passes : {1, 4}) {
+        try {
+            route(problem, RouteLimits{passes, kExpansionCap});
+            BOOST_FAIL("crossing nets were routed on one layer");
+        } catch (const RouteError& error) {
+            const std::string text = error.what();
+            BOOST_TEST_INFO(text);
+            BOOST_CHECK(text.find("after " + std::to_string(passes) + " passes") != std::string::npos);
+            BOOST_CHECK(std::find(error.nets().begin(), error.nets().end(), "east") != error.nets().end());
+            BOOST_CHECK(std::find(error.nets().begin(), error.nets().end(), "north") != error.nets().end());
+        }
+    }
+}
+
+// the expansion cap is a count: the detour fits the default, not a cap of one
+BOOST_AUTO_TEST_CASE(expansion_cap_is_a_count) {
+    BOOST_CHECK_NO_THROW(route(detour(false, false)));
+    try {
+        route(detour(false, false), RouteLimits{kRipUpPasses, 1});
+        BOOST_FAIL("a route needing many expansions fitted a cap of one");
+    } catch (const RouteError& error) {
+        BOOST_REQUIRE_EQUAL(error.nets().size(), 1u);
+        BOOST_CHECK_EQUAL(error.nets().front(), "a");
+    }
+}
+
+BOOST_AUTO_TEST_CASE(wires_keep_spacing_to_other_nets) {
+    const RouteResult result = route(detour(false, false));
+    const Rect wall = node_box(4, 3, kLiWidth).unite(node_box(4, 4, kLiWidth));
+    for (const auto& shape : result.shapes)
+        if (shape.layer == Layer::locali)
+            BOOST_CHECK(!within(shape.rect, wall, kLiSpacing));
+}
