@@ -11,11 +11,14 @@ CELLS := $(sort $(basename $(notdir $(wildcard sticks/*.cpp))))
 APT_PACKAGES := cmake g++ make libboost-graph-dev
 TOOLS := magic ngspice signoff
 
+CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.cpp))))
+CASE_GEN := $(BUILD)/gen/windo-cases
+
 MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDSS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps gen views release-views test check clean
+.PHONY: all deps gen views cases release-views test check clean
 
 all: deps views
 
@@ -27,12 +30,16 @@ deps:
 	  echo "deps: installing$$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
 	fi
+	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "deps: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "deps: no sky130A under $(PDK_ROOT)" >&2; exit 1; }
 
 gen: $(GEN)
 
-$(GEN): $(wildcard gen/CMakeLists.txt gen/src/* sticks/*.cpp)
+$(GEN) $(CASE_GEN) &: $(wildcard gen/CMakeLists.txt gen/src/* gen/tests/* sticks/*.cpp tests/cases/*.cpp)
+	@# a build tree copied from another checkout keeps that checkout's paths, so start afresh
+	@if [ -f $(BUILD)/gen/CMakeCache.txt ] && \
+	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/gen" $(BUILD)/gen/CMakeCache.txt; then rm -rf $(BUILD)/gen; fi
 	cmake -S gen -B $(BUILD)/gen -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
 	cmake --build $(BUILD)/gen -j2 >/dev/null
 
@@ -48,6 +55,19 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(BUILD)/mag/%.mag magic/views.tcl
 
 views: $(MAGS) $(GDSS) $(LEFS)
 
+# a case the router misses leaves its log and no layout; tests/case_rate.py counts it
+cases: $(CASE_GEN)
+	@mkdir -p $(BUILD)/cases/mag $(BUILD)/cases/gds $(BUILD)/cases/lef $(BUILD)/cases/logs
+	@for case in $(CASES); do \
+	  rm -f $(BUILD)/cases/mag/$$case.mag $(BUILD)/cases/gds/$$case.gds; \
+	  if $(CASE_GEN) $$case -o $(BUILD)/cases/mag/$$case.mag 2> $(BUILD)/cases/logs/$$case.gen.log; then \
+	    WINDO_CELL=$$case WINDO_BUILD=$(BUILD)/cases magic -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl \
+	      </dev/null >$(BUILD)/cases/logs/$$case.views.log 2>&1 || { cat $(BUILD)/cases/logs/$$case.views.log; exit 1; }; \
+	  else \
+	    echo "cases: $$case was not routed, see $(BUILD)/cases/logs/$$case.gen.log"; \
+	  fi; \
+	done
+
 # committed copies change only here, so signoff's rebuilt check can catch a stale one
 release-views: views
 	cp $(MAGS) mag/
@@ -55,10 +75,13 @@ release-views: views
 
 test: $(GEN)
 	cd $(BUILD)/gen && ctest --output-on-failure
+	python3 -m pytest -q tests
 
-check: views test
+check: views cases test
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run signoff/windo.toml
+	signoff run signoff/cases.toml
+	python3 tests/case_rate.py --report $(BUILD)/signoff/cases/report.json --logs $(BUILD)/cases/logs tests/cases
 
 clean:
 	rm -rf $(BUILD)

@@ -68,7 +68,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - With 20 cases and 6 listed misses, signoff on cases.toml prints OPEN and exits 0, so CI passes at 70%.
      - medium
      - A small script counts complete cases and fails below 90%, with tests on both sides of 90% and for a missing report section.
-     - *Open.* The router case suite comes with the test-clock cells.
+     - tests/case_rate.py reads build/signoff/cases/report.json and the router logs, prints the rate and exits 1 below 90%, and ``make check`` runs it after signoff on signoff/cases.toml. tests/test_case_rate.py holds 17 of 19 (89.5%, fails), 19 of 21 (90.5%, passes), 9 of 10 (passes), a missing drc or lvs section, a garbled or missing report, a missing item and a missing or garbled router log.
    * - L1
      - The same keeper case as B3 from other stand-ins. An unkept dor2f came closer to failing at tt than at ss, because the pulse scales with VDD.
      - high
@@ -93,4 +93,104 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - li1 tracks on the 0.46 by 0.34 um grid already meet the 0.17 um spacing, so a router that ignores li1 spacing can write the same layout and the fault is never caught.
      - medium
      - The case li1_detour forces a detour past another net's contact landing, and router_li1_spacing names its drc item.
-     - *Open.* Comes with the router case suite.
+     - tests/write_cases.py writes li1_detour into tests/cases beside the random cases. When the case was written, a copy of the router with li1 spacing ignored broke li.3 on it in Magic's DRC, and the clean router passed. In CI, the fault router_li1_spacing of signoff/cases.toml plants that change and must fail drc:li1_detour.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+Three cases were raised by reading the plan. Each was run on the sized schematics (doc/cell_sizing.md) and each held, so the plan was changed as doc/dynamic_timing.rst describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The CLK arcs and the rise-fall row were taken with all data inputs high. In windo_cdlao22_1 that is the fastest evaluation, because both NAND2 pull-ups drive X (182.9 ps against 228.7 ps for C = D = 1 alone at tt). At ss the all-high skew reads 5.9% while C = D = 1 gives 23.2%.
+     - high
+     - The CLK and FCLK arcs are taken in the slowest evaluating state, found by simulating every one-stack state side by side. The rise-fall row takes the worst difference over every evaluating state.
+     - The runs benches/sizing/cdlao22_delay_tt.sp and _ss.sp show the case. The characteriser and the cell bench that apply the rule are *open*. Until then the skew row of windo_cdlao22_1 is listed in signoff/pending with the failing schematic figures.
+   * - C2
+     - With the later footers held on (mode 00), precharge ripples stage by stage. The third of three windo_dand2f_1 stages fell 373 ps after CLK at ss against 252 ps for one footed stage, and after a 400 ps low phase it was still at 0.54 V. Liberty had no arc for this and nothing checked X before CLK rose.
+     - high
+     - Precharge-ripple arcs from data falling to X falling, a data check on each cell's own X falling before CLK rises, and a mode-00 run at the signed-off clock with its own row in slice.toml.
+     - benches/sizing/dand2f_chain_tt.sp and _ss.sp show the case. The arcs, the SDC checks and the mode-00 run are *open* with the characteriser and the block.
+   * - C3
+     - The keeper margin of a CDL cell used the NAND2 threshold with the other input at VDD. With both nodes drooping the NAND2 switches higher (0.885 V against 0.818 V at tt).
+     - medium
+     - Every CDL keeper margin is taken against the tied-input threshold, and against the feedback inverter's if that is higher (R9).
+     - benches/sizing/cdlao22_margin_tt.sp and _ss.sp measure both thresholds and the worst both-node droop (853 mV and 715 mV of margin). The cell bench is *open*.
+
+Review of the changed rules
+---------------------------
+
+The changed rules were reviewed once, before any further design work, by a reviewer who had no part in them and got only the requirements and the new rules. The reviewer worked cases through them with short ngspice runs on the sized schematics and on variants of them. Its findings and the fix each took are below. The rules in doc/dynamic_timing.rst are the fixed ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A data check on falling inputs alone missed the last stage of a chain, which drives flip-flops. At ss with a 300 ps low phase a three-stage windo_dand2f_1 chain passed every input check with slack while the third X stayed at 1.6 V, its node stuck at 0.23 V once X high had turned the keeper off.
+     - high
+     - Every cell whose footer can be held high has a data check from CLK rising at the cell to its own X falling, with the node's settling time as the setup value.
+     - *Open.* The block's SDC and the characteriser that gives the settling time.
+   * - R2
+     - The precharge-ripple arc with the side inputs low gives no transition in a series stack (X is already low), and one stack falling is not the slowest case of a CDL cell: B and D falling together took 55.9 ps against 29.2 ps for B alone at tt.
+     - high
+     - The side inputs of the same stack are high and the other stacks off. The data check of R1 carries the slower case of both stacks falling together.
+     - *Open.* The characteriser.
+   * - R3
+     - The ripple arc starts from a state that ``legal`` calls illegal (CLK low, FCLK high, A = B = 1), the windo_dmux2f_1 ``legal`` made every cycle illegal because S falls only after CLK, and static inputs of a cell whose footer is held high can rise while the stack partner is still high and pull X up in precharge.
+     - high
+     - The fight is a transient bounded by the data check, not a legal static state. The windo_dmux2f_1 ``legal`` no longer requires S and SN low while CLK is low. The SDC checks that such a static pin rises only after its stack partner has fallen.
+     - signoff/windo.toml carries the corrected ``legal`` of windo_dmux2f_1. Whether signoff's arcs check can judge an arc that starts in the transient is *open* with the characteriser. The SDC check is *open* with the block.
+   * - R4
+     - The rule per cell kind for the slowest state ties on windo_cdlao22_1, whose stacks are both three high. C = D = 1 was 4 to 9% slower than A = B = 1 at every grid corner tried, enough to fail the 5% arcs check if the tie picked A = B.
+     - medium
+     - Every one-stack state is simulated side by side in one ngspice process and the largest delay kept.
+     - *Open.* The characteriser, with a unit test against a full search.
+   * - R5
+     - Keeping only the slowest precharge state makes OpenSTA's hold check at the capture flip-flops optimistic by 21 ps at tt and 36 ps at ss.
+     - medium
+     - One precharge arc per evaluated state with a ``when`` condition, and a minimum-delay margin in the SDC for the first-stage case with data falling soon after CLK.
+     - *Open.* The characteriser and the block's SDC.
+   * - R6
+     - The mode-00 run at speed had no row to fail and no criterion. X at 10% of VDD would fail a working clock (0.50 V at CLK rise with the right value captured).
+     - medium
+     - The criterion is a right capture at every flip-flop, with a stated vector pair, in a row of its own in slice.toml.
+     - *Open.* The block's test-mode bench.
+   * - R7
+     - The charge-sharing search missed the case in which a stack rises after a test window has turned the footer off. The node fell to 1.723 V at tt against 1.738 V for the worst pair searched.
+     - low
+     - Cells on FT1 or FT2 also try present vectors with the footer off.
+     - *Open.* The cell bench.
+   * - R8
+     - The Verilog model said X goes low while CLK is low, which is false with FCLK held high and a stack still on.
+     - low
+     - X goes low only while CLK is low and FCLK is low or the function is false, and the specify block holds the ripple arcs.
+     - *Open.* The Verilog writer.
+   * - R9
+     - The rule did not say which NAND2 input is swept for the single-input threshold, left the sorting of one-node and two-node cycles to the bench, and ignored the feedback inverter, whose threshold could be the higher after a resize.
+     - low
+     - The tied threshold is used always, against the higher of it and the feedback inverter's threshold.
+     - *Open.* The cell bench.
+   * - R10
+     - The timing of CLK for the FCLK arc was not stated. FCLK arriving with CLK is the slowest (228.7 ps against 225.7 ps with FCLK 1 ns early, tt).
+     - low
+     - The FCLK arc is taken with FCLK switching together with CLK.
+     - *Open.* The characteriser.
+   * - R11
+     - The page said the threshold "rises" while quoting the lower figure first.
+     - low
+     - Reworded.
+     - doc/dynamic_timing.rst.

@@ -1,18 +1,25 @@
 Timing and margins of the dynamic cells
 =======================================
 
-This page sets how the characteriser and the cell benches treat the dynamic cells (windo_dand2f_1, windo_dor2f_1, windo_cdlao22_1, windo_cdlao22_2, windo_cdlao21_1, windo_dmux2f_1). It replaces three rules of the first plan, each of which was shown wrong by a short simulation of the sized schematics (doc/cell_sizing.md, decks in benches/sizing/).
+This page sets how the characteriser, the cell benches and the block's constraints treat the dynamic cells (windo_dand2f_1, windo_dor2f_1, windo_cdlao22_1, windo_cdlao22_2, windo_cdlao21_1, windo_dmux2f_1). It replaces three rules of the first plan, each of which a short simulation of the sized schematics showed wrong (doc/cell_sizing.md, decks in benches/sizing/), and it takes in the findings of one review of those replacements (doc/design_review.rst, R1 to R11).
 
-A dynamic cell has a precharge phase (CLK low, X low) and an evaluation phase (CLK high, X rises once if the function is true). A state is legal when, while CLK is low, FCLK is low or the inputs of each stack are low. An evaluating data state is a legal assignment of the data inputs, held through the evaluation phase, for which the function is true. For windo_cdlao22_1 these are the states with A = B = 1 or C = D = 1, for example A = B = 1 with C = D = 0, C = D = 1 with A = B = 0, and all four high.
+A dynamic cell has a precharge phase (CLK low, X low) and an evaluation phase (CLK high, X rises once if the function is true). A static state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. An evaluating data state is a legal assignment of the data inputs, held through the evaluation phase, for which the function is true. For windo_cdlao22_1 these are the states with A = B = 1 or C = D = 1, for example A = B = 1 with C = D = 0, C = D = 1 with A = B = 0, and all four high.
 
-Evaluate arcs from CLK
-----------------------
+Inputs that come from other dynamic cells are high at the start of precharge and fall during it. A cell whose FCLK is held high therefore passes through a fight between its precharge device and its stack for as long as a whole stack is still high. That transient is bounded by the data check below and is not a legal static state.
+
+Evaluate arcs from CLK and FCLK
+-------------------------------
 
 The evaluate delay from CLK rising to X rising depends on the data state. In windo_cdlao22_1 both stacks evaluate when all four inputs are high and both NAND2 pull-ups drive X, which makes this the fastest state (182.9 ps at tt, against 218.6 ps with A = B = 1 alone and 228.7 ps with C = D = 1 alone, from ``cdlao22_delay_tt.sp``). A table taken with all data inputs high would therefore time the cell too fast.
 
-- The Liberty arc from CLK rising to X rising is taken in the slowest evaluating data state, with FCLK switching with CLK. The same holds for the arc from FCLK rising. For an arc from a data input the side inputs take the slowest state that keeps the function true through that input.
-- The characteriser finds the slowest state by a stated rule per cell kind: one stack alone, the stack with the most series devices and the farthest input. A unit test compares the rule once with a search over every evaluating state.
-- The precharge arc from CLK falling to X falling is taken after an evaluation in the slowest-to-precharge state, which for the CDL cells is both stacks evaluated.
+- The Liberty arc from CLK rising to X rising is taken in the slowest evaluating data state, with FCLK switching with CLK. The arc from FCLK rising is taken the same way, with FCLK switching together with CLK, which is its slowest timing (228.7 ps against 225.7 ps with FCLK 1 ns early, tt).
+- Every evaluating state with one stack alone is simulated side by side, as separate instances in the same ngspice process, at each grid point, and the largest delay is kept. No rule per cell kind picks the state, because both stacks of windo_cdlao22_1 are three high and C = D = 1 (the stack on the NAND2 input nearest VGND) was the slower by 4 to 9%.
+- For an arc from a data input the side inputs take the slowest static state that keeps the function true through that input.
+
+Precharge arcs
+--------------
+
+The precharge arc from CLK falling to X falling is given once for each evaluated state, with a ``when`` condition on the data inputs, so that OpenSTA uses the slowest for setup and the fastest for hold. For the CDL cells the slowest is both stacks evaluated (230.2 ps at tt) and the fastest one stack (217.6 ps). The first-stage case in which the data falls soon after CLK falls is faster still (209.4 ps at tt), and the hold check of the capture flip-flops is taken against that case by a minimum-delay margin stated in the block's SDC.
 
 Rise-fall row
 -------------
@@ -22,17 +29,23 @@ The specification's rise-fall figure (skew_CELL) of a dynamic cell is the larges
 Precharge through held-on footers
 ---------------------------------
 
-A cell whose FCLK is held high (the footers of stages 3 and 5 in mode 00) cannot precharge until its inputs have fallen, because its stack stays on and fights the precharge device. Its X falls only after the stage before it has fallen. In a chain of three windo_dand2f_1 stages with the later footers held on (``dand2f_chain_ss.sp``), the third X fell 373 ps after CLK at ss, against 252 ps for a single footed stage, and with a 400 ps low phase it was still at 0.54 V when CLK rose again.
+A cell whose FCLK is held high (the footers of stages 3 and 5 in mode 00) cannot precharge until a whole stack has turned off. Its X falls only after the stage before it has fallen. In a chain of three windo_dand2f_1 stages with the later footers held on (``dand2f_chain_ss.sp``), the third X fell 373 ps after CLK at ss, against 252 ps for a single footed stage, and with a 400 ps low phase it was still at 0.54 V when CLK rose again.
 
-- Each dynamic cell has a precharge-ripple arc from each data input falling to X falling, taken with CLK low and FCLK high (``when`` CLK low and FCLK high in Liberty). The side inputs are low.
-- A data input that is low in precharge must be low before CLK rises. The block's SDC states this with set_data_check from CLK rising at the cell to the falling edge of each such pin, so the signed-off low phase covers the whole precharge chain.
-- The block's test-mode bench also runs mode 00 at the signed-off clock, with the slowest precharge chain exercised, and checks that no stage starts evaluation with X still high.
+- Each dynamic cell has a precharge-ripple arc from each data input falling to X falling, with CLK low and FCLK high. The other inputs of the same stack are high, so that the falling input turns its stack off, and every other stack is already off. In a CDL cell the last inputs of both stacks can fall together, which is slower (55.9 ps against 29.2 ps for B alone at tt); the data check below carries that difference.
+- Every dynamic cell whose footer can be held high has a data check from CLK rising at that cell to the falling edge of its own X. Its setup value is the time the cell's dynamic node needs from X at 50% to within 10% of VDD, taken by the characteriser at each corner. A checked input alone is not enough, because the last stage of a chain drives flip-flops and no later pin would check it (with a 300 ps low phase at ss, a three-stage chain passed checks on its inputs and the third X stayed at 1.6 V).
+- Data inputs that are not low in precharge (first-stage inputs, A0 and A1 of windo_dmux2f_1, B and D of a windo_cdlao22 used as a multiplexer) keep the rule of the first plan: stable before CLK rises, by set_data_check to each such pin. In mode 00 such an input can also rise during precharge while its stack partner is still high and its footer is held on, which would pull X up in precharge. The block's SDC therefore also checks that such a pin rises only after its stack partner has fallen at that cell.
+- The block's test-mode bench runs mode 00 at the signed-off clock. Its criterion is the one the flip-flops see: every capture is the right value. The vector pair exercises the longest ripple path (stage 1 to stage 5 through the carry chain, with both stacks of each CDL cell falling together), followed by a cycle in which the last cell must not evaluate. This needs a specification row of its own in signoff/slice.toml, because the locked test_good row covers modes 10 and 11 only.
 
 Keeper margins of the CDL cells
 -------------------------------
 
-The keeper rows measure the lowest dynamic node above the switching threshold of its output gate. The output gate of a CDL cell is a NAND2 of two dynamic nodes. Its threshold is found by a DC sweep of the gate alone in two ways: with the other input at VDD, and with both inputs tied together. With both inputs falling the two pull-ups work together and the threshold rises (0.818 V against 0.885 V at tt, 0.756 V against 0.817 V at ss, ``cdlao22_margin_*.sp``).
+The keeper rows measure the lowest dynamic node above the switching threshold of its output gate. The output gate of a CDL cell is a NAND2 of two dynamic nodes. Its threshold is found by a DC sweep of the gate alone with both inputs tied together. With both inputs falling the two pull-ups work together and the tied threshold is the higher one (0.885 V against 0.818 V with the other input at VDD at tt, 0.817 V against 0.756 V at ss, ``cdlao22_margin_*.sp``). A node between the two thresholds still leaves X where it should when the other node is high, so the tied threshold errs on the safe side for any pair of droops.
 
-- In a cycle where only one dynamic node can droop, the margin is that node against the threshold with the other input at VDD.
-- In a cycle where both nodes can droop (for example after A = B = C = D = 1 evaluated, then A and C rise with B = D = 0), the margin is the lower of the two nodes against the tied threshold. The true switching point for two unequal inputs lies between the two thresholds, so this errs on the safe side. A margin is reported for each cycle and the row takes the least.
-- The noise pulse of keeper_noise is applied to the inputs of one stack at a time, and also to all stacks at once, and each result is judged by the rule above.
+- Every keeper margin of a CDL cell is the lower dynamic node against the higher of the tied NAND2 threshold and the threshold of the feedback inverter that drives its keeper. If the feedback inverter switched first, the keeper would let go while the NAND2 still held, and a long evaluation phase could leak the node away.
+- The noise pulse of keeper_noise is applied to the inputs of one stack at a time, and also to all stacks at once.
+- The charge-sharing search of a cell whose footer is driven by FT1 or FT2 also tries present vectors in which a whole stack rises after the footer has turned off at the end of the window. The footer's drain couples below ground as it turns off, and this case was 15 to 20 mV worse than the worst with FCLK switching with CLK.
+
+Verilog model
+-------------
+
+The Verilog model of a dynamic cell drives X low only while CLK is low and FCLK is low or the function is false. With FCLK held high and a stack still on, X keeps the function. The specify block holds the precharge-ripple arcs as well as the evaluate and precharge arcs.

@@ -116,6 +116,7 @@ private:
     std::vector<std::vector<Rect>> island_;   // chosen contact poly per gate
     std::vector<Contact> chosen_;
     long steps_ = 0;
+    std::size_t deepest_ = 0;
     int segment_count_ = 0;
     int last_column_ = -1;
     struct Piece {
@@ -643,6 +644,7 @@ private:
     bool search(std::size_t g) {
         if (g == gates_.size())
             return true;
+        deepest_ = std::max(deepest_, g);
         for (const auto& contact : candidates(gates_[g])) {
             if (++steps_ > kPlacementSteps)
                 return false;
@@ -659,12 +661,8 @@ private:
 
     void place_poly_contacts() {
         if (!search(0)) {
-            // name the first gate that has no room, to guide the stick's author
-            std::size_t g = 0;
-            while (g < gates_.size() && !island_[g].empty())
-                ++g;
-            if (g == gates_.size())
-                g = 0;
+            // name the gate the search never got past, to guide the stick's author
+            const std::size_t g = deepest_;
             const std::string why = steps_ > kPlacementSteps ? " within the step limit" : "";
             throw StickError(gates_[g].where, "no room for the poly contact of gate " + gates_[g].net + " in column " +
                                                   stick_.columns[gates_[g].column].name + why);

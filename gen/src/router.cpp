@@ -494,6 +494,7 @@ private:
         } catch (const OutOfExpansions&) {
             return false;
         }
+        result_.expansions = std::max(result_.expansions, expansions);
         path_cost = distance[reached];
         path_edges.clear();
         Vertex v = reached;

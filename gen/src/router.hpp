@@ -41,6 +41,7 @@ struct RouteResult {
     std::vector<std::vector<RouteStep>> nodes;       // per net, every node it occupies
     long cost = 0;
     int passes = 0;
+    long expansions = 0;                             // the most that one connection needed
     std::vector<std::string> log;
 };
 

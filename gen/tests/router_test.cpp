@@ -112,12 +112,14 @@ BOOST_AUTO_TEST_CASE(crossing_nets_reported_by_name_after_the_passes) {
     }
 }
 
-// the expansion cap is a count: the detour fits the default, not a cap of one
+// the expansion cap is a count: the detour fits a cap of exactly what it used, and not one less
 BOOST_AUTO_TEST_CASE(expansion_cap_is_a_count) {
-    BOOST_CHECK_NO_THROW(route(detour(false, false)));
+    const RouteResult free = route(detour(false, false));
+    BOOST_REQUIRE(free.expansions > 1);
+    BOOST_CHECK_NO_THROW(route(detour(false, false), RouteLimits{kRipUpPasses, free.expansions}));
     try {
-        route(detour(false, false), RouteLimits{kRipUpPasses, 1});
-        BOOST_FAIL("a route needing many expansions fitted a cap of one");
+        route(detour(false, false), RouteLimits{kRipUpPasses, free.expansions - 1});
+        BOOST_FAIL("a route fitted a cap one below what it needed");
     } catch (const RouteError& error) {
         BOOST_REQUIRE_EQUAL(error.nets().size(), 1u);
         BOOST_CHECK_EQUAL(error.nets().front(), "a");

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Writes the router's case suite into tests/cases: small random CMOS cells of growing
+density, each as a stick (C++ for windo-gen) and its own netlist, written from the
+symbolic case and never from a layout. Run once with the fixed seed; the output is
+committed."""
+
+import argparse
+import random
+import sys
+from pathlib import Path
+
+SEED = 130
+NMOS = ("nfet_01v8", 0.42)
+PMOS = ("pfet_01v8_hvt", 0.42)
+
+# gate templates: inputs, n strip and p strip with {y} for the output, {m} for an inner node,
+# and {a} {b} {c} for the inputs in column order
+TEMPLATES = {
+    "inv": (1, "{y} [n0] VGND", "{y} [p0] VPWR"),
+    "nand2": (2, "{y} [n0] {m} [n1] VGND", "VPWR [p0] {y} [p1] VPWR"),
+    "nor2": (2, "VGND [n0] {y} [n1] VGND", "VPWR [p0] {m} [p1] {y}"),
+}
+
+
+class Case:
+    def __init__(self, name, gates, inputs, outputs, nets):
+        self.name = name
+        self.gates = gates        # (kind, input nets, output net, inner net)
+        self.inputs = inputs
+        self.outputs = outputs
+        self.nets = nets
+
+
+def random_case(name, count, rng):
+    inputs = [f"I{k}" for k in range(max(2, count // 2 + 1))]
+    gates = []
+    made = []
+    for k in range(count):
+        kind = rng.choice(["inv", "nand2", "nor2"]) if k else "nand2"
+        arity = TEMPLATES[kind][0]
+        pool = inputs + made
+        chosen = rng.sample(pool, arity) if len(pool) >= arity else [pool[0]] * arity
+        gates.append((kind, chosen, f"y{k}", f"m{k}"))
+        made.append(f"y{k}")
+    used = {net for _, chosen, _, _ in gates for net in chosen}
+    outputs = [g[2] for g in gates if g[2] not in used] or [gates[-1][2]]
+    inner = [g[2] for g in gates if g[2] not in outputs]
+    inner += [g[3] for g in gates if TEMPLATES[g[0]][0] > 1]
+    inputs = [net for net in inputs if net in used]
+    # an output that is also a pin keeps its name; inner nets become lower case
+    return Case(name, gates, inputs, outputs, inner)
+
+
+def detour_case():
+    """The shortest way for y0 to the gate of the second inverter passes one track from
+    the contact landing of net I1, so a router that keeps li1 spacing must go round it."""
+    gates = [("inv", ["I0"], "y0", "m0"), ("inv", ["I1"], "y1", "m1"), ("inv", ["y0"], "y2", "m2")]
+    return Case("li1_detour", gates, ["I0", "I1"], ["y1", "y2"], ["y0"])
+
+
+def stick_text(case):
+    lines = ['#include "stick.hpp"', "", "using namespace windo;", "", "namespace {", ""]
+    lines.append(f"Stick build() {{")
+    lines.append(f'    StickBuilder s("{case.name}");')
+    quoted = lambda names: ", ".join(f'"{n}"' for n in names)
+    lines.append(f"    s.inputs({{{quoted(case.inputs)}}});")
+    lines.append(f"    s.outputs({{{quoted(case.outputs)}}});")
+    if case.nets:
+        lines.append(f"    s.nets({{{quoted(case.nets)}}});")
+    n_parts, p_parts = [], []
+    for index, (kind, chosen, y, m) in enumerate(case.gates):
+        arity, n_order, p_order = TEMPLATES[kind]
+        for k in range(arity):
+            lines.append(
+                f'    s.column("g{index}c{k}").nmos("g{index}n{k}", "{chosen[k]}", {NMOS[1]})'
+                f'.pmos("g{index}p{k}", "{chosen[k]}", {PMOS[1]});')
+        rename = lambda order, side: order.replace("[n", f"[g{index}n").replace("[p", f"[g{index}p")
+        n_parts.append(rename(n_order, "n").format(y=y, m=m))
+        p_parts.append(rename(p_order, "p").format(y=y, m=m))
+    lines.append(f'    s.strip(Side::n, "{" | ".join(n_parts)}");')
+    lines.append(f'    s.strip(Side::p, "{" | ".join(p_parts)}");')
+    lines.append("    return s.stick();")
+    lines.append("}")
+    lines.append("")
+    lines.append(f'StickRegistration registration("{case.name}", build);')
+    lines.append("")
+    lines.append("}  // namespace")
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text(case):
+    ports = case.inputs + ["VGND", "VNB", "VPB", "VPWR"] + case.outputs
+    lines = [f"* {case.name}, a router case written by tests/write_cases.py", ""]
+    lines.append(f".SUBCKT {case.name} {' '.join(ports)}")
+    for index, (kind, chosen, y, m) in enumerate(case.gates):
+        device = lambda name, d, g, s, body, model: (
+            f"X{name} {d} {g} {s} {body} sky130_fd_pr__{model[0]} w={model[1]} l=0.15")
+        if kind == "inv":
+            lines.append(device(f"G{index}N0", y, chosen[0], "VGND", "VNB", NMOS))
+            lines.append(device(f"G{index}P0", y, chosen[0], "VPWR", "VPB", PMOS))
+        elif kind == "nand2":
+            lines.append(device(f"G{index}N0", y, chosen[0], m, "VNB", NMOS))
+            lines.append(device(f"G{index}N1", m, chosen[1], "VGND", "VNB", NMOS))
+            lines.append(device(f"G{index}P0", y, chosen[0], "VPWR", "VPB", PMOS))
+            lines.append(device(f"G{index}P1", y, chosen[1], "VPWR", "VPB", PMOS))
+        elif kind == "nor2":
+            lines.append(device(f"G{index}N0", y, chosen[0], "VGND", "VNB", NMOS))
+            lines.append(device(f"G{index}N1", y, chosen[1], "VGND", "VNB", NMOS))
+            lines.append(device(f"G{index}P0", m, chosen[0], "VPWR", "VPB", PMOS))
+            lines.append(device(f"G{index}P1", y, chosen[1], m, "VPB", PMOS))
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def suite(seed=SEED, count=20):
+    rng = random.Random(seed)
+    cases = [detour_case()]
+    for k in range(1, count):
+        gates = 1 + (k * 7) // count
+        cases.append(random_case(f"case{k:02d}", gates, rng))
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "cases"))
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--count", type=int, default=20)
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for case in suite(args.seed, args.count):
+        (out / f"{case.name}.cpp").write_text(stick_text(case))
+        (out / f"{case.name}.cdl").write_text(netlist_text(case))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
