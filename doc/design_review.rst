@@ -88,7 +88,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - A slice limits file with tt and ss only would be refused, because an analog configuration needs tt and two extremes. Long-channel delay stages tracked the logic path worse across corners than minimum-length ones.
      - medium
      - The slice limits have an ff corner. The delay chain's stage type is chosen so that its corner ratios match the d1 path within 2%, and the tt window is aimed at the middle of the corner spread.
-     - The locked slice.limits.toml has the ff corner. The stage choice is *open* with windo_tclkdly_1.
+     - The locked slice.limits.toml has the ff corner. The stage was chosen by benches/tclkdly/chain_ratio_*.sp against the schematic d1 path of benches/tclkdly/slice_d1_*.sp: two series nfet_01v8 under one pfet_01v8_hvt, all at L = 0.15 um, came within 1.7% at ss and 0.1% at ff, where plain minimum inverters missed by 7.0% and 4.3% (doc/tclkdly_sizing.md). windo_tclkdly_1 has a fixed footprint of seven positions, two of them spare. The tuning of the taps on the routed block is *open* with the block.
    * - L5
      - li1 tracks on the 0.46 by 0.34 um grid already meet the 0.17 um spacing, so a router that ignores li1 spacing can write the same layout and the fault is never caught.
      - medium

@@ -38,6 +38,43 @@ XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 s1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ENDS
 
+.SUBCKT st2_p130 A VGND VNB VPB VPWR Y
+XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
+XP2 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
+XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 s1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+
+.SUBCKT st2_n65 A VGND VNB VPB VPWR Y
+XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XP2 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 s1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ENDS
+
+.SUBCKT st2_svt A VGND VNB VPB VPWR Y
+XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP2 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 s1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+
+.SUBCKT st3n2p A VGND VNB VPB VPWR Y
+XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XP2 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 s1 A s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 s2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+
+.SUBCKT st2n3p A VGND VNB VPB VPWR Y
+XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XP2 p1 A p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XP3 p2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 s1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+
 .SUBCKT st3 A VGND VNB VPB VPWR Y
 XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XP2 p1 A p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
@@ -51,6 +88,15 @@ XN3 s2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XP2 p1 A p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XP3 p2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 s1 A s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 s2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+
+.SUBCKT st3_p130 A VGND VNB VPB VPWR Y
+XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
+XP2 p1 A p2 VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
+XP3 p2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
 XN1 Y A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 s1 A s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 s2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -131,6 +177,61 @@ xst2_p64_8 st2_p64_7 0 0 vpwr vpwr st2_p64_8 st2_p64
 xst2_p64_9 st2_p64_8 0 0 vpwr vpwr st2_p64_9 st2_p64
 xst2_p64_10 st2_p64_9 0 0 vpwr vpwr st2_p64_10 st2_p64
 
+xst2_p130_1 in 0 0 vpwr vpwr st2_p130_1 st2_p130
+xst2_p130_2 st2_p130_1 0 0 vpwr vpwr st2_p130_2 st2_p130
+xst2_p130_3 st2_p130_2 0 0 vpwr vpwr st2_p130_3 st2_p130
+xst2_p130_4 st2_p130_3 0 0 vpwr vpwr st2_p130_4 st2_p130
+xst2_p130_5 st2_p130_4 0 0 vpwr vpwr st2_p130_5 st2_p130
+xst2_p130_6 st2_p130_5 0 0 vpwr vpwr st2_p130_6 st2_p130
+xst2_p130_7 st2_p130_6 0 0 vpwr vpwr st2_p130_7 st2_p130
+xst2_p130_8 st2_p130_7 0 0 vpwr vpwr st2_p130_8 st2_p130
+xst2_p130_9 st2_p130_8 0 0 vpwr vpwr st2_p130_9 st2_p130
+xst2_p130_10 st2_p130_9 0 0 vpwr vpwr st2_p130_10 st2_p130
+
+xst2_n65_1 in 0 0 vpwr vpwr st2_n65_1 st2_n65
+xst2_n65_2 st2_n65_1 0 0 vpwr vpwr st2_n65_2 st2_n65
+xst2_n65_3 st2_n65_2 0 0 vpwr vpwr st2_n65_3 st2_n65
+xst2_n65_4 st2_n65_3 0 0 vpwr vpwr st2_n65_4 st2_n65
+xst2_n65_5 st2_n65_4 0 0 vpwr vpwr st2_n65_5 st2_n65
+xst2_n65_6 st2_n65_5 0 0 vpwr vpwr st2_n65_6 st2_n65
+xst2_n65_7 st2_n65_6 0 0 vpwr vpwr st2_n65_7 st2_n65
+xst2_n65_8 st2_n65_7 0 0 vpwr vpwr st2_n65_8 st2_n65
+xst2_n65_9 st2_n65_8 0 0 vpwr vpwr st2_n65_9 st2_n65
+xst2_n65_10 st2_n65_9 0 0 vpwr vpwr st2_n65_10 st2_n65
+
+xst2_svt_1 in 0 0 vpwr vpwr st2_svt_1 st2_svt
+xst2_svt_2 st2_svt_1 0 0 vpwr vpwr st2_svt_2 st2_svt
+xst2_svt_3 st2_svt_2 0 0 vpwr vpwr st2_svt_3 st2_svt
+xst2_svt_4 st2_svt_3 0 0 vpwr vpwr st2_svt_4 st2_svt
+xst2_svt_5 st2_svt_4 0 0 vpwr vpwr st2_svt_5 st2_svt
+xst2_svt_6 st2_svt_5 0 0 vpwr vpwr st2_svt_6 st2_svt
+xst2_svt_7 st2_svt_6 0 0 vpwr vpwr st2_svt_7 st2_svt
+xst2_svt_8 st2_svt_7 0 0 vpwr vpwr st2_svt_8 st2_svt
+xst2_svt_9 st2_svt_8 0 0 vpwr vpwr st2_svt_9 st2_svt
+xst2_svt_10 st2_svt_9 0 0 vpwr vpwr st2_svt_10 st2_svt
+
+xst3n2p_1 in 0 0 vpwr vpwr st3n2p_1 st3n2p
+xst3n2p_2 st3n2p_1 0 0 vpwr vpwr st3n2p_2 st3n2p
+xst3n2p_3 st3n2p_2 0 0 vpwr vpwr st3n2p_3 st3n2p
+xst3n2p_4 st3n2p_3 0 0 vpwr vpwr st3n2p_4 st3n2p
+xst3n2p_5 st3n2p_4 0 0 vpwr vpwr st3n2p_5 st3n2p
+xst3n2p_6 st3n2p_5 0 0 vpwr vpwr st3n2p_6 st3n2p
+xst3n2p_7 st3n2p_6 0 0 vpwr vpwr st3n2p_7 st3n2p
+xst3n2p_8 st3n2p_7 0 0 vpwr vpwr st3n2p_8 st3n2p
+xst3n2p_9 st3n2p_8 0 0 vpwr vpwr st3n2p_9 st3n2p
+xst3n2p_10 st3n2p_9 0 0 vpwr vpwr st3n2p_10 st3n2p
+
+xst2n3p_1 in 0 0 vpwr vpwr st2n3p_1 st2n3p
+xst2n3p_2 st2n3p_1 0 0 vpwr vpwr st2n3p_2 st2n3p
+xst2n3p_3 st2n3p_2 0 0 vpwr vpwr st2n3p_3 st2n3p
+xst2n3p_4 st2n3p_3 0 0 vpwr vpwr st2n3p_4 st2n3p
+xst2n3p_5 st2n3p_4 0 0 vpwr vpwr st2n3p_5 st2n3p
+xst2n3p_6 st2n3p_5 0 0 vpwr vpwr st2n3p_6 st2n3p
+xst2n3p_7 st2n3p_6 0 0 vpwr vpwr st2n3p_7 st2n3p
+xst2n3p_8 st2n3p_7 0 0 vpwr vpwr st2n3p_8 st2n3p
+xst2n3p_9 st2n3p_8 0 0 vpwr vpwr st2n3p_9 st2n3p
+xst2n3p_10 st2n3p_9 0 0 vpwr vpwr st2n3p_10 st2n3p
+
 xst3_1 in 0 0 vpwr vpwr st3_1 st3
 xst3_2 st3_1 0 0 vpwr vpwr st3_2 st3
 xst3_3 st3_2 0 0 vpwr vpwr st3_3 st3
@@ -152,6 +253,17 @@ xst3_p42_7 st3_p42_6 0 0 vpwr vpwr st3_p42_7 st3_p42
 xst3_p42_8 st3_p42_7 0 0 vpwr vpwr st3_p42_8 st3_p42
 xst3_p42_9 st3_p42_8 0 0 vpwr vpwr st3_p42_9 st3_p42
 xst3_p42_10 st3_p42_9 0 0 vpwr vpwr st3_p42_10 st3_p42
+
+xst3_p130_1 in 0 0 vpwr vpwr st3_p130_1 st3_p130
+xst3_p130_2 st3_p130_1 0 0 vpwr vpwr st3_p130_2 st3_p130
+xst3_p130_3 st3_p130_2 0 0 vpwr vpwr st3_p130_3 st3_p130
+xst3_p130_4 st3_p130_3 0 0 vpwr vpwr st3_p130_4 st3_p130
+xst3_p130_5 st3_p130_4 0 0 vpwr vpwr st3_p130_5 st3_p130
+xst3_p130_6 st3_p130_5 0 0 vpwr vpwr st3_p130_6 st3_p130
+xst3_p130_7 st3_p130_6 0 0 vpwr vpwr st3_p130_7 st3_p130
+xst3_p130_8 st3_p130_7 0 0 vpwr vpwr st3_p130_8 st3_p130
+xst3_p130_9 st3_p130_8 0 0 vpwr vpwr st3_p130_9 st3_p130
+xst3_p130_10 st3_p130_9 0 0 vpwr vpwr st3_p130_10 st3_p130
 
 xlong_1 in 0 0 vpwr vpwr long_1 long
 xlong_2 long_1 0 0 vpwr vpwr long_2 long
@@ -198,6 +310,31 @@ meas tran down_st2_p64 trig v(st2_p64_1) val=$&half rise=1 targ v(st2_p64_9) val
 let up = up_st2_p64*1e12/8
 let down = down_st2_p64*1e12/8
 echo "stage st2_p64: per stage, chain input rising $&up ps, chain input falling $&down ps"
+meas tran up_st2_p130 trig v(st2_p130_1) val=$&half fall=1 targ v(st2_p130_9) val=$&half fall=1
+meas tran down_st2_p130 trig v(st2_p130_1) val=$&half rise=1 targ v(st2_p130_9) val=$&half rise=1
+let up = up_st2_p130*1e12/8
+let down = down_st2_p130*1e12/8
+echo "stage st2_p130: per stage, chain input rising $&up ps, chain input falling $&down ps"
+meas tran up_st2_n65 trig v(st2_n65_1) val=$&half fall=1 targ v(st2_n65_9) val=$&half fall=1
+meas tran down_st2_n65 trig v(st2_n65_1) val=$&half rise=1 targ v(st2_n65_9) val=$&half rise=1
+let up = up_st2_n65*1e12/8
+let down = down_st2_n65*1e12/8
+echo "stage st2_n65: per stage, chain input rising $&up ps, chain input falling $&down ps"
+meas tran up_st2_svt trig v(st2_svt_1) val=$&half fall=1 targ v(st2_svt_9) val=$&half fall=1
+meas tran down_st2_svt trig v(st2_svt_1) val=$&half rise=1 targ v(st2_svt_9) val=$&half rise=1
+let up = up_st2_svt*1e12/8
+let down = down_st2_svt*1e12/8
+echo "stage st2_svt: per stage, chain input rising $&up ps, chain input falling $&down ps"
+meas tran up_st3n2p trig v(st3n2p_1) val=$&half fall=1 targ v(st3n2p_9) val=$&half fall=1
+meas tran down_st3n2p trig v(st3n2p_1) val=$&half rise=1 targ v(st3n2p_9) val=$&half rise=1
+let up = up_st3n2p*1e12/8
+let down = down_st3n2p*1e12/8
+echo "stage st3n2p: per stage, chain input rising $&up ps, chain input falling $&down ps"
+meas tran up_st2n3p trig v(st2n3p_1) val=$&half fall=1 targ v(st2n3p_9) val=$&half fall=1
+meas tran down_st2n3p trig v(st2n3p_1) val=$&half rise=1 targ v(st2n3p_9) val=$&half rise=1
+let up = up_st2n3p*1e12/8
+let down = down_st2n3p*1e12/8
+echo "stage st2n3p: per stage, chain input rising $&up ps, chain input falling $&down ps"
 meas tran up_st3 trig v(st3_1) val=$&half fall=1 targ v(st3_9) val=$&half fall=1
 meas tran down_st3 trig v(st3_1) val=$&half rise=1 targ v(st3_9) val=$&half rise=1
 let up = up_st3*1e12/8
@@ -208,6 +345,11 @@ meas tran down_st3_p42 trig v(st3_p42_1) val=$&half rise=1 targ v(st3_p42_9) val
 let up = up_st3_p42*1e12/8
 let down = down_st3_p42*1e12/8
 echo "stage st3_p42: per stage, chain input rising $&up ps, chain input falling $&down ps"
+meas tran up_st3_p130 trig v(st3_p130_1) val=$&half fall=1 targ v(st3_p130_9) val=$&half fall=1
+meas tran down_st3_p130 trig v(st3_p130_1) val=$&half rise=1 targ v(st3_p130_9) val=$&half rise=1
+let up = up_st3_p130*1e12/8
+let down = down_st3_p130*1e12/8
+echo "stage st3_p130: per stage, chain input rising $&up ps, chain input falling $&down ps"
 meas tran up_long trig v(long_1) val=$&half fall=1 targ v(long_9) val=$&half fall=1
 meas tran down_long trig v(long_1) val=$&half rise=1 targ v(long_9) val=$&half rise=1
 let up = up_long*1e12/8

@@ -1,3 +1,4 @@
+* written by benches/tclkdly/slice.py write; edit the script, not this file
 .option num_threads=1
 .csparam vdd={vdd}
 .param ramp=2.04167e-10

@@ -122,6 +122,8 @@ int write_cell(const Stick& stick, const std::string& path, std::ostream& log, c
     } catch (const RouteError& error) {
         for (const auto& line : lines)
             log << cell << ": " << line << "\n";
+        for (const auto& line : error.log())
+            log << cell << ": route: " << line << "\n";
         log << "windo-gen: " << cell << ": " << error.what() << "\n";
         for (const auto& net : error.nets())
             log << "windo-gen: " << cell << ": unrouted net " << net << "\n";
@@ -142,8 +144,10 @@ int generator_main(int argc, char** argv) {
             std::cout << name << "\n";
         return 0;
     }
-    if (args.size() != 3 || args[1] != "-o") {
-        std::cerr << "usage: windo-gen CELL -o FILE.mag | windo-gen --list\n";
+    // --placed writes the placement alone, for a stick's author to look at
+    const bool placed_only = args.size() == 4 && args[3] == "--placed";
+    if ((args.size() != 3 && !placed_only) || args[1] != "-o") {
+        std::cerr << "usage: windo-gen CELL -o FILE.mag [--placed] | windo-gen --list\n";
         return 2;
     }
     const auto found = stick_registry().find(args[0]);
@@ -152,6 +156,11 @@ int generator_main(int argc, char** argv) {
         return 2;
     }
     try {
+        if (placed_only) {
+            std::ofstream file(args[2]);
+            write_mag(place(found->second()), file);
+            return file ? 0 : 1;
+        }
         return write_cell(found->second(), args[2], std::cerr);
     } catch (const std::exception& error) {
         std::cerr << "windo-gen: " << args[0] << ": " << error.what() << "\n";

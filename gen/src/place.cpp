@@ -37,15 +37,21 @@ struct PlacedDevice {
     const Device* device;
 };
 
-struct Gate {
+// one gate column's poly, from the devices' own endcaps
+struct Leg {
     int column = 0;
     bool has_n = false;
     bool has_p = false;
-    std::string net;
     int axis = 0;
     int length = 0;
-    int low = 0;     // poly needed by the devices themselves
+    int low = 0;
     int high = 0;
+};
+
+// the poly of one net in one or more neighbouring columns, joined by a bar at its contact
+struct Gate {
+    std::string net;
+    std::vector<Leg> legs;
     bool port = false;
     Where where;
 };
@@ -394,20 +400,29 @@ private:
                 throw StickError(stick_.where, "inner net " + name + " is used nowhere");
     }
 
+    // Neighbouring columns whose gates carry one net share one poly contact: their poly is
+    // joined by a bar at the contact row, as the fingers of one device would be.
     void collect_gates() {
         for (std::size_t c = 0; c < stick_.columns.size(); ++c) {
             const auto& column = stick_.columns[c];
             auto make = [&](const Device& device, bool n, bool p) {
+                Leg leg;
+                leg.column = int(c);
+                leg.has_n = n;
+                leg.has_p = p;
+                leg.axis = axis(int(c));
+                leg.length = device.length;
+                leg.low = n ? kNDiffBottom - kPolyEndcap : kPDiffTop - device.width - kPolyEndcap;
+                leg.high = p ? kPDiffTop + kPolyEndcap : kNDiffBottom + device.width + kPolyEndcap;
+                for (auto& gate : gates_)
+                    if (gate.net == device.gate && gate.legs.back().column == int(c) - 1) {
+                        gate.legs.push_back(leg);
+                        return;
+                    }
                 Gate gate;
-                gate.column = int(c);
-                gate.has_n = n;
-                gate.has_p = p;
                 gate.net = device.gate;
-                gate.axis = axis(int(c));
-                gate.length = device.length;
+                gate.legs.push_back(leg);
                 gate.where = device.where;
-                gate.low = n ? kNDiffBottom - kPolyEndcap : kPDiffTop - device.width - kPolyEndcap;
-                gate.high = p ? kPDiffTop + kPolyEndcap : kNDiffBottom + device.width + kPolyEndcap;
                 for (const auto& port : out_.ports)
                     gate.port = gate.port || (port.name == gate.net && out_.needs_pin[port.net]);
                 gates_.push_back(gate);
@@ -515,30 +530,43 @@ private:
             }
     }
 
-    Rect strip_rect(const Gate& gate, int low, int high) const {
-        const int half = gate.length / 2;
-        return Rect{gate.axis - half, low, gate.axis - half + gate.length, high};
+    static Rect strip_rect(const Leg& leg, int low, int high) {
+        const int half = leg.length / 2;
+        return Rect{leg.axis - half, low, leg.axis - half + leg.length, high};
     }
 
     void draw_fixed_poly() {
         island_.assign(gates_.size(), {});
         chosen_.assign(gates_.size(), Contact{});
         for (std::size_t g = 0; g < gates_.size(); ++g)
-            poly_fixed_.push_back(Tagged{strip_rect(gates_[g], gates_[g].low, gates_[g].high), int(g)});
+            for (const auto& leg : gates_[g].legs)
+                poly_fixed_.push_back(Tagged{strip_rect(leg, leg.low, leg.high), int(g)});
     }
 
     std::vector<Contact> candidates(const Gate& gate) const {
+        bool has_n = false, has_p = false;
+        for (const auto& leg : gate.legs) {
+            has_n = has_n || leg.has_n;
+            has_p = has_p || leg.has_p;
+        }
         std::vector<int> rows;
-        if (gate.has_n && gate.has_p)
+        if (has_n && has_p)
             rows = {1190, 1020, 1360, 1530, 850, 1700, 1870};
-        else if (gate.has_n)
+        else if (has_n)
             rows = {1190, 1020, 1530, 1360, 1700, 850, 1870};
         else
             rows = {1530, 1360, 1190, 1020, 1700, 850, 1870};
         std::vector<Contact> list;
         for (int offset : {0, -kRoutePitchX, kRoutePitchX})
-            for (int row : rows)
-                list.push_back(Contact{gate.axis + offset, row});
+            for (const auto& leg : gate.legs)
+                for (int row : rows) {
+                    const Contact contact{leg.axis + offset, row};
+                    bool seen = false;
+                    for (const auto& other : list)
+                        seen = seen || (other.x == contact.x && other.y == contact.y);
+                    if (!seen)
+                        list.push_back(contact);
+                }
         if (gate.port) {
             auto on_track = [](const Contact& c) {
                 return (c.x - kTrackOffsetX) % kTrackPitchX == 0 && (c.y - kTrackOffsetY) % kTrackPitchY == 0;
@@ -548,35 +576,38 @@ private:
         return list;
     }
 
+    // pad, then one strip per leg, then the bar that joins the legs and the pad
     std::vector<Rect> island(const Gate& gate, const Contact& contact) const {
         const int pad_w = kLicon + 2 * kPolyEncloseLiconOneWay;
         const int pad_h = kLicon + 2 * kPolyEncloseLicon;
         const Rect pad = Rect::centred(contact.x, contact.y, pad_w, pad_h);
         std::vector<Rect> rects;
         rects.push_back(pad);
-        const int low = std::min(gate.low, pad.y0);
-        const int high = std::max(gate.high, pad.y1);
-        rects.push_back(strip_rect(gate, low, high));
-        if (contact.x != gate.axis) {
-            const int x0 = std::min(contact.x, gate.axis);
-            const int x1 = std::max(contact.x, gate.axis);
-            rects.push_back(Rect{x0, pad.y0, x1, pad.y1});
+        int x0 = contact.x, x1 = contact.x;
+        for (const auto& leg : gate.legs) {
+            rects.push_back(strip_rect(leg, std::min(leg.low, pad.y0), std::max(leg.high, pad.y1)));
+            x0 = std::min(x0, leg.axis);
+            x1 = std::max(x1, leg.axis);
         }
+        if (x1 > x0)
+            rects.push_back(Rect{x0, pad.y0, x1, pad.y1});
         return rects;
     }
 
     // the part of the gate poly that is no transistor and must keep clear of diffusion
     std::vector<Rect> bare_poly(const Gate& gate, const Contact& contact) const {
-        auto rects = island(gate, contact);
-        const Rect strip = rects[1];
+        const auto rects = island(gate, contact);
         std::vector<Rect> bare{rects[0]};
-        if (rects.size() > 2)
-            bare.push_back(rects[2]);
-        const int n_top = gate.has_n ? gate.high : 0;
-        if (gate.has_n && !gate.has_p && strip.y1 > n_top)
-            bare.push_back(Rect{strip.x0, n_top, strip.x1, strip.y1});
-        if (gate.has_p && !gate.has_n && strip.y0 < gate.low)
-            bare.push_back(Rect{strip.x0, strip.y0, strip.x1, gate.low});
+        if (rects.size() > gate.legs.size() + 1)
+            bare.push_back(rects.back());
+        for (std::size_t k = 0; k < gate.legs.size(); ++k) {
+            const Leg& leg = gate.legs[k];
+            const Rect strip = rects[k + 1];
+            if (leg.has_n && !leg.has_p && strip.y1 > leg.high)
+                bare.push_back(Rect{strip.x0, leg.high, strip.x1, strip.y1});
+            if (leg.has_p && !leg.has_n && strip.y0 < leg.low)
+                bare.push_back(Rect{strip.x0, strip.y0, strip.x1, leg.low});
+        }
         return bare;
     }
 
@@ -665,7 +696,7 @@ private:
             const std::size_t g = deepest_;
             const std::string why = steps_ > kPlacementSteps ? " within the step limit" : "";
             throw StickError(gates_[g].where, "no room for the poly contact of gate " + gates_[g].net + " in column " +
-                                                  stick_.columns[gates_[g].column].name + why);
+                                                  stick_.columns[gates_[g].legs.front().column].name + why);
         }
         for (std::size_t g = 0; g < gates_.size(); ++g) {
             const Gate& gate = gates_[g];
@@ -677,11 +708,11 @@ private:
             const Rect li = gate_li(contact);
             add_shape(Layer::locali, li, id);
             Terminal terminal;
-            terminal.what = "gate contact of " + gate.net + " in column " + stick_.columns[gate.column].name;
+            terminal.what = "gate contact of " + gate.net + " in column " + stick_.columns[gate.legs.front().column].name;
             terminal.nodes.push_back(GridNode{contact.x / kRoutePitchX, contact.y / kRoutePitchY});
             out_.terminals[id].push_back(terminal);
             std::ostringstream note;
-            note << "gate " << gate.net << " column " << stick_.columns[gate.column].name << " contact at "
+            note << "gate " << gate.net << " column " << stick_.columns[gate.legs.front().column].name << " contact at "
                  << contact.x << " " << contact.y;
             out_.notes.push_back(note.str());
         }

@@ -4,6 +4,7 @@
 #include <climits>
 #include <map>
 #include <set>
+#include <tuple>
 #include <sstream>
 
 #include <boost/graph/adjacency_list.hpp>
@@ -45,10 +46,7 @@ Layer drawn_layer(int layer) {
     return layer == li ? Layer::locali : layer == m1 ? Layer::metal1 : Layer::metal2;
 }
 
-// every wire is as wide as the landing of the via on it, so an L-turn beside a via leaves no slot
-int wire_width(int layer) {
-    return layer == li ? kLiWidth : layer == m1 ? kMcon + 2 * kMet1EncloseMconOneWay : kVia1Drawn + 2 * kMet2EncloseVia1OneWay;
-}
+int wire_width(int layer) { return layer == li ? kLiWidth : layer == m1 ? kMet1Width : kMet2Width; }
 
 int spacing(Layer layer) {
     switch (layer) {
@@ -78,7 +76,12 @@ public:
         for (const auto& shape : problem_.fixed)
             if (shape.net >= 0)
                 fixed_by_layer_[int(shape.layer)].push_back(shape);
-        history_.assign(edges_.size(), 0);
+        fixed_own_.assign(problem_.nets.size(), {});
+        for (const auto& list : fixed_by_layer_)
+            for (const auto& shape : list)
+                if (shape.net < int(problem_.nets.size()))
+                    fixed_own_[shape.net].push_back(&shape);
+        history_.assign(geo_edges_.size(), 0);
         paths_.assign(problem_.nets.size(), {});
 
         std::vector<int> queue;
@@ -107,13 +110,16 @@ public:
                 for (const auto& line : result_.log)
                     if (line.rfind("net ", 0) == 0)
                         why += "; " + line;
-                throw RouteError("router: no path for " + join(failed) + why, failed);
+                throw RouteError("router: no path for " + join(failed) + why, failed, result_.log);
             }
             const auto conflicted = conflicts();
             std::ostringstream line;
             line << "pass " << pass << ": " << conflicted.size() << " nets in conflict";
             result_.log.push_back(line.str());
+            // nets that clash are routed again; the order turns each pass so no net always yields
             queue = conflicted;
+            if (!queue.empty())
+                std::rotate(queue.begin(), queue.begin() + pass % queue.size(), queue.end());
         }
         result_.passes = pass;
         if (!queue.empty()) {
@@ -122,8 +128,9 @@ public:
                 names.push_back(problem_.nets[n]);
             throw RouteError("router: " + join(names) + " still in conflict after " +
                                  std::to_string(limits_.passes) + " passes",
-                             names);
+                             names, result_.log);
         }
+        fill_metal_notches();
         for (std::size_t n = 0; n < problem_.nets.size(); ++n) {
             for (const auto& shape : owned_[n])
                 result_.shapes.push_back(shape);
@@ -141,7 +148,10 @@ private:
     int plane_ = 0;
     std::vector<std::vector<Shape>> owned_;          // routed shapes per net
     std::vector<Shape> fixed_by_layer_[int(Layer::count)];
-    std::vector<long> history_;
+    std::vector<std::vector<const Shape*>> fixed_own_;   // each net's drawn conductors
+    std::vector<long> history_;               // per geometry
+    std::vector<int> geo_of_;                 // an edge's geometry, -1 for the source's edges
+    std::vector<std::vector<int>> geo_edges_; // the edges of each geometry (layer states, directions)
     std::vector<std::vector<RouteStep>> paths_;
     RouteResult result_;
 
@@ -203,10 +213,27 @@ private:
     int x_of(const GridNode& node) const { return node.i * kRoutePitchX; }
     int y_of(const GridNode& node) const { return node.j * kRoutePitchY; }
 
+    // edges that differ only in direction or in a metal's run count share one geometry
     void add_edge(Vertex a, Vertex b, EdgeKind kind, int layer) {
-        boost::add_edge(a, b, int(edges_.size()), graph_);
+        const int e = int(edges_.size());
+        boost::add_edge(a, b, e, graph_);
         edges_.push_back(EdgeInfo{kind, layer, a, b});
+        int geo = -1;
+        if (kind != EdgeKind::source) {
+            const auto shape_key = std::make_tuple(int(kind), layer, std::min(key_of(a), key_of(b)), std::max(key_of(a), key_of(b)));
+            const auto found = geo_index_.find(shape_key);
+            if (found == geo_index_.end()) {
+                geo = int(geo_edges_.size());
+                geo_index_.emplace(shape_key, geo);
+                geo_edges_.emplace_back();
+            } else {
+                geo = found->second;
+            }
+            geo_edges_[geo].push_back(e);
+        }
+        geo_of_.push_back(geo);
     }
+    std::map<std::tuple<int, int, int, int>, int> geo_index_;
 
     void build_graph() {
         plane_ = problem_.columns * problem_.rows;
@@ -316,6 +343,7 @@ private:
         std::vector<long> cost;
         std::vector<std::vector<Shape>> shapes;
         std::vector<Rect> reach;    // bounding box of an edge's shapes, grown by the widest halo
+        std::vector<std::vector<const Shape*>> near_own;   // own drawn shapes it may leave a notch against
     };
     std::map<int, Fixed> fixed_;
 
@@ -325,15 +353,17 @@ private:
         if (found != fixed_.end())
             return found->second;
         Fixed part;
-        part.blocked.assign(edges_.size(), 0);
-        part.cost.assign(edges_.size(), 0);
-        part.shapes.assign(edges_.size(), {});
-        part.reach.assign(edges_.size(), Rect{});
-        for (std::size_t e = 0; e < edges_.size(); ++e) {
-            const EdgeInfo& info = edges_[e];
+        const std::size_t count = geo_edges_.size();
+        part.blocked.assign(count, 0);
+        part.cost.assign(count, 0);
+        part.shapes.assign(count, {});
+        part.reach.assign(count, Rect{});
+        part.near_own.assign(count, {});
+        for (std::size_t e = 0; e < count; ++e) {
+            const EdgeInfo& info = edges_[geo_edges_[e].front()];
             if (info.kind == EdgeKind::source)
                 continue;
-            part.shapes[e] = edge_shapes(int(e), net);
+            part.shapes[e] = edge_shapes(geo_edges_[e].front(), net);
             Rect box = part.shapes[e].front().rect;
             long cost = 0;
             bool blocked = false;
@@ -352,8 +382,10 @@ private:
                 for (const Shape* fixed : nearby) {
                     const Shape& other = *fixed;
                     if (clash(shape, other)) {
-                        if (other.net == net && !is_cut(shape.layer))
-                            cost += kCostNotch;
+                        if (other.net == net && !is_cut(shape.layer)) {
+                            if (shape.layer == Layer::locali)
+                                part.near_own[e].push_back(fixed);
+                        }
                         else
                             blocked = true;
                     } else if (near(shape, other)) {
@@ -373,36 +405,63 @@ private:
     }
 
     // fixed shapes block; routed shapes of other nets cost
-    void price(int net, std::vector<long>& weight, std::vector<char>& allowed, const std::set<int>& tree,
-               const std::set<int>& banned) {
+    struct Prices {
+        std::vector<long> weight;
+        std::vector<char> allowed;
+        std::vector<std::vector<const Shape*>> near_own;
+    };
+
+    void price(int net, const std::set<int>& tree, Prices& prices) {
         const Fixed& part = fixed_part(net);
-        weight.assign(edges_.size(), 0);
-        allowed.assign(edges_.size(), 0);
-        std::vector<const Shape*> others;
+        const std::size_t count = geo_edges_.size();
+        std::vector<long> weight(count, 0);
+        std::vector<char> allowed(count, 0);
+        std::vector<std::vector<const Shape*>> near_own = part.near_own;
+
+        // routed shapes in buckets of one site, so each edge looks only at its neighbourhood
+        const int bucket = kSiteWidth;
+        const int across = problem_.width / bucket + 3;
+        const int down = problem_.height / bucket + 3;
+        std::vector<std::vector<const Shape*>> buckets(std::size_t(across) * down);
+        auto cell_of = [&](int x, int y) {
+            const int i = std::clamp(x / bucket + 1, 0, across - 1);
+            const int j = std::clamp(y / bucket + 1, 0, down - 1);
+            return std::make_pair(i, j);
+        };
         for (std::size_t n = 0; n < owned_.size(); ++n)
-            for (const auto& other : owned_[n])
-                others.push_back(&other);
-        for (std::size_t e = 0; e < edges_.size(); ++e) {
-            const EdgeInfo& info = edges_[e];
-            if (info.kind == EdgeKind::source) {
-                allowed[e] = tree.count(key_of(info.b)) ? 1 : 0;
-                continue;
+            for (const auto& other : owned_[n]) {
+                const auto [i0, j0] = cell_of(other.rect.x0, other.rect.y0);
+                const auto [i1, j1] = cell_of(other.rect.x1, other.rect.y1);
+                for (int i = i0; i <= i1; ++i)
+                    for (int j = j0; j <= j1; ++j)
+                        buckets[std::size_t(j) * across + i].push_back(&other);
             }
-            if (part.blocked[e] || banned.count(int(e)))
+
+        std::vector<const Shape*> nearby;
+        for (std::size_t g = 0; g < count; ++g) {
+            if (part.blocked[g])
                 continue;
-            long cost = part.cost[e];
+            nearby.clear();
+            const Rect& reach = part.reach[g];
+            const auto [i0, j0] = cell_of(reach.x0, reach.y0);
+            const auto [i1, j1] = cell_of(reach.x1, reach.y1);
+            for (int i = i0; i <= i1; ++i)
+                for (int j = j0; j <= j1; ++j)
+                    for (const Shape* other : buckets[std::size_t(j) * across + i])
+                        if (reach.overlaps(other->rect) &&
+                            std::find(nearby.begin(), nearby.end(), other) == nearby.end())
+                            nearby.push_back(other);
+            long cost = part.cost[g];
             bool blocked = false;
-            for (const Shape* other : others) {
-                if (!part.reach[e].overlaps(other->rect))
-                    continue;
-                for (const auto& shape : part.shapes[e]) {
+            for (const Shape* other : nearby) {
+                for (const auto& shape : part.shapes[g]) {
                     if (clash(shape, *other)) {
                         if (other->net != net)
-                            cost += kCostConflict + history_[e] * kCostHistory;
+                            cost += kCostConflict + history_[g] * kCostHistory;
                         else if (is_cut(shape.layer))
                             blocked = true;
-                        else
-                            cost += kCostNotch;
+                        else if (shape.layer == Layer::locali)
+                            near_own[g].push_back(other);
                     } else if (near(shape, *other)) {
                         cost += kCostNearOtherNet;
                     }
@@ -410,8 +469,23 @@ private:
             }
             if (blocked)
                 continue;
-            weight[e] = cost;
-            allowed[e] = 1;
+            weight[g] = cost;
+            allowed[g] = 1;
+        }
+
+        prices.weight.assign(edges_.size(), 0);
+        prices.allowed.assign(edges_.size(), 0);
+        prices.near_own.assign(edges_.size(), {});
+        for (std::size_t e = 0; e < edges_.size(); ++e) {
+            const int g = geo_of_[e];
+            if (g < 0) {
+                prices.allowed[e] = tree.count(key_of(edges_[e].b)) ? 1 : 0;
+                continue;
+            }
+            prices.weight[e] = weight[g];
+            prices.allowed[e] = allowed[g];
+            if (!near_own[g].empty())
+                prices.near_own[e] = near_own[g];
         }
     }
 
@@ -458,12 +532,56 @@ private:
         long cap_;
     };
 
+    bool leaves_notch(int e, Vertex tail, const std::vector<Vertex>& predecessor, const std::vector<const Shape*>& near,
+                      int net) const {
+        std::vector<Shape> mine = edge_shapes(e, net);
+        std::vector<Shape> cover = mine;
+        Vertex v = tail;
+        for (int step = 0; step < 2 && v != source_ && predecessor[v] != v && predecessor[v] != source_; ++step) {
+            const auto found = boost::edge(predecessor[v], v, graph_);
+            if (!found.second)
+                break;
+            for (const auto& shape : edge_shapes(boost::get(boost::edge_index, graph_, found.first), net))
+                cover.push_back(shape);
+            v = predecessor[v];
+        }
+        for (const auto& shape : mine) {
+            for (const Shape* piece : near) {
+                if (!clash(shape, *piece))
+                    continue;
+                const Rect region = gap_region(shape.rect, piece->rect);
+                std::vector<Rect> by;
+                for (const auto& c : cover)
+                    if (c.layer == shape.layer && c.rect.touches(region))
+                        by.push_back(c.rect);
+                for (const Shape* other : fixed_own_[net])
+                    if (other->layer == shape.layer && other->rect.touches(region))
+                        by.push_back(other->rect);
+                for (const auto& other : owned_[net])
+                    if (other.layer == shape.layer && other.rect.touches(region))
+                        by.push_back(other.rect);
+                if (!covered(region, by))
+                    return true;
+            }
+        }
+        return false;
+    }
+
     // one A* search from the net's tree to any node of one terminal; returns the edges taken
-    bool connect(int net, const std::set<int>& tree, const Terminal& terminal, const std::set<int>& banned,
-                 std::vector<int>& path_edges, long& path_cost) {
-        std::vector<long> weight;
-        std::vector<char> allowed;
-        price(net, weight, allowed, tree, banned);
+    bool connect(int net, const Prices& prices, const Terminal& terminal, std::vector<int>& path_edges, long& path_cost) {
+        const auto& weight = prices.weight;
+        const auto& near_own = prices.near_own;
+
+        // a pin site has no pad, so a via straight onto it would leave too little li1 (li.6)
+        std::vector<char> allowed = prices.allowed;
+        if (terminal.alternatives)
+            for (const auto& node : terminal.nodes) {
+                const Vertex target = vertex(li, node.i, node.j);
+                for (int run = 0; run < kStates; ++run)
+                    for (auto [out, end] = boost::out_edges(vertex(m1, node.i, node.j, run), graph_); out != end; ++out)
+                        if (boost::target(*out, graph_) == target)
+                            allowed[boost::get(boost::edge_index, graph_, *out)] = 0;
+            }
 
         std::vector<char> targets(boost::num_vertices(graph_), 0);
         for (const auto& node : terminal.nodes)
@@ -474,8 +592,14 @@ private:
         std::vector<Vertex> predecessor(boost::num_vertices(graph_));
         std::vector<long> distance(boost::num_vertices(graph_), LONG_MAX / 2);
         std::vector<long> rank(boost::num_vertices(graph_), LONG_MAX / 2);
-        auto weights = boost::make_function_property_map<Edge, long>(
-            [&](const Edge& e) { return weight[boost::get(boost::edge_index, graph_, e)]; });
+        // An edge beside the net's own metal costs a notch unless the path that reaches it fills
+        // the gap. The predecessor of its tail is final once A* expands that vertex.
+        auto weights = boost::make_function_property_map<Edge, long>([&](const Edge& e) {
+            const int index = boost::get(boost::edge_index, graph_, e);
+            if (near_own[index].empty())
+                return weight[index];
+            return weight[index] + (leaves_notch(index, boost::source(e, graph_), predecessor, near_own[index], net) ? kCostNotch : 0);
+        });
         long expansions = 0;
         Visitor visitor(&targets, &expansions, limits_.expansions);
         Heuristic heuristic(this, &terminal.nodes);
@@ -540,7 +664,8 @@ private:
                     return edge_of[b];
         }
 
-        for (Layer layer : {Layer::locali, Layer::metal1, Layer::metal2}) {
+        // metal notches are filled after routing; li1 is left as drawn, so it must not notch
+        for (Layer layer : {Layer::locali}) {
             std::vector<Rect> material;
             Rect reach;
             bool any = false;
@@ -614,13 +739,14 @@ private:
             if (already)
                 continue;
 
-            std::set<int> banned;
             std::vector<int> path_edges;
             long cost = 0;
             bool ok = false;
             std::string why = "every way is blocked by drawn shapes";
+            Prices prices;
+            price(net, tree, prices);
             for (int attempt = 0; attempt < kSelfClashRetries; ++attempt) {
-                if (!connect(net, tree, terminal, banned, path_edges, cost)) {
+                if (!connect(net, prices, terminal, path_edges, cost)) {
                     if (attempt > 0)
                         why = "each way left a notch or crowded its own contacts";
                     break;
@@ -630,7 +756,8 @@ private:
                     ok = true;
                     break;
                 }
-                banned.insert(bad);
+                for (int e : geo_edges_[geo_of_[bad]])
+                    prices.allowed[e] = 0;
                 why = "each of " + std::to_string(kSelfClashRetries) + " ways left a notch or crowded its own contacts";
             }
             if (!ok) {
@@ -678,16 +805,54 @@ private:
         return std::vector<int>(bad.begin(), bad.end());
     }
 
+    // Wires are narrower than via landings, so a turn beside a via leaves a slot in its own
+    // net's metal. Each is filled, and a fill that would come near another net is an error.
+    void fill_metal_notches() {
+        for (std::size_t n = 0; n < owned_.size(); ++n)
+            for (Layer layer : {Layer::metal1, Layer::metal2}) {
+                std::vector<Rect> material;
+                Rect box;
+                bool any = false;
+                for (const auto& shape : owned_[n])
+                    if (shape.layer == layer) {
+                        box = any ? box.unite(shape.rect) : shape.rect;
+                        any = true;
+                    }
+                if (!any)
+                    continue;
+                const int gap = spacing(layer);
+                const Rect window = box.grown(3 * gap);
+                for (const auto& shape : owned_[n])
+                    if (shape.layer == layer)
+                        material.push_back(shape.rect);
+                for (const Shape* shape : fixed_own_[n])
+                    if (shape->layer == layer && shape->rect.overlaps(window))
+                        material.push_back(shape->rect);
+                for (const auto& rect : notch_fill(material, window, gap)) {
+                    const Shape fill{layer, rect, int(n)};
+                    for (std::size_t other = 0; other < owned_.size(); ++other)
+                        for (const auto& shape : owned_[other])
+                            if (int(other) != int(n) && clash(fill, shape))
+                                throw RouteError("router: filling a notch of " + problem_.nets[n] + " comes near " +
+                                                     problem_.nets[other],
+                                                 {problem_.nets[n]}, result_.log);
+                    for (const auto& shape : fixed_by_layer_[int(layer)])
+                        if (shape.net != int(n) && clash(fill, shape))
+                            throw RouteError("router: filling a notch of " + problem_.nets[n] + " comes near " +
+                                                 problem_.nets[shape.net],
+                                             {problem_.nets[n]}, result_.log);
+                    owned_[n].push_back(fill);
+                }
+            }
+    }
+
     void mark_history(const Shape& shape) {
-        for (std::size_t e = 0; e < edges_.size(); ++e) {
-            if (edges_[e].kind == EdgeKind::source)
-                continue;
-            for (const auto& mine : edge_shapes(int(e), -1))
+        for (std::size_t g = 0; g < geo_edges_.size(); ++g)
+            for (const auto& mine : edge_shapes(geo_edges_[g].front(), -1))
                 if (mine.layer == shape.layer && mine.rect.overlaps(shape.rect)) {
-                    ++history_[e];
+                    ++history_[g];
                     break;
                 }
-        }
     }
 };
 

@@ -10,12 +10,14 @@ namespace windo {
 
 class RouteError : public std::runtime_error {
 public:
-    RouteError(const std::string& what, std::vector<std::string> nets)
-        : std::runtime_error(what), nets_(std::move(nets)) {}
+    RouteError(const std::string& what, std::vector<std::string> nets, std::vector<std::string> log = {})
+        : std::runtime_error(what), nets_(std::move(nets)), log_(std::move(log)) {}
     const std::vector<std::string>& nets() const { return nets_; }
+    const std::vector<std::string>& log() const { return log_; }
 
 private:
     std::vector<std::string> nets_;
+    std::vector<std::string> log_;
 };
 
 // routing layers, bottom up

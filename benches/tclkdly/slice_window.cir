@@ -1,3 +1,4 @@
+* written by benches/tclkdly/slice.py write; edit the script, not this file
 .option num_threads=1
 .csparam vdd={vdd}
 .param ramp=2.04167e-10
@@ -8,7 +9,8 @@
 
 vpwr vpwr 0 {vdd}
 vctrl1 ctrl1 0 {ctrl1*vdd}
-vctrl2 ctrl2 0 {ctrl2*vdd}
+* mode 10, then mode 11 from cycle 3
+vctrl2 ctrl2 0 pwl(0 0 6n 0 6.1n {vdd})
 vclkin clkin 0 pulse(0 {vdd} 1e-09 {ramp} {ramp} 1.29583e-09 3e-09)
 
 * precharge clock, multiplexer, delay line, footer buffers
@@ -31,20 +33,20 @@ va0 a0 0 pwl(0n {1*vdd})
 va1 a1 0 pwl(0n {1*vdd})
 va2 a2 0 pwl(0n {1*vdd})
 va3 a3 0 pwl(0n {1*vdd})
-vb0 b0 0 pwl(0n {1*vdd})
-vb1 b1 0 pwl(0n {1*vdd})
-vb2 b2 0 pwl(0n {1*vdd})
-vb3 b3 0 pwl(0n {1*vdd})
-vci ci 0 pwl(0n {1*vdd} 5.8n {1*vdd} 5.9n {0*vdd})
-vci_n ci_n 0 pwl(0n {0*vdd} 5.8n {0*vdd} 5.9n {1*vdd})
-vs0_0 s0_0 0 pwl(0n {0*vdd})
+vb0 b0 0 pwl(0n {0*vdd})
+vb1 b1 0 pwl(0n {0*vdd})
+vb2 b2 0 pwl(0n {0*vdd})
+vb3 b3 0 pwl(0n {0*vdd})
+vci ci 0 pwl(0n {0*vdd})
+vci_n ci_n 0 pwl(0n {1*vdd})
+vs0_0 s0_0 0 pwl(0n {1*vdd})
 vs0_1 s0_1 0 pwl(0n {1*vdd})
 vs0_2 s0_2 0 pwl(0n {1*vdd})
 vs0_3 s0_3 0 pwl(0n {1*vdd})
-vs1_0 s1_0 0 pwl(0n {1*vdd})
-vs1_1 s1_1 0 pwl(0n {1*vdd})
-vs1_2 s1_2 0 pwl(0n {1*vdd})
-vs1_3 s1_3 0 pwl(0n {1*vdd})
+vs1_0 s1_0 0 pwl(0n {0*vdd})
+vs1_1 s1_1 0 pwl(0n {0*vdd})
+vs1_2 s1_2 0 pwl(0n {0*vdd})
+vs1_3 s1_3 0 pwl(0n {0*vdd})
 
 * stage 1
 xg0 a0 b0 clk clk 0 0 vpwr vpwr g0 windo_dand2f_1
@@ -96,7 +98,7 @@ cw_P30 P30 0 4.178f
 
 .control
 set num_threads=1
-tran 2p 1e-08 0 10p
+tran 2p 1.6e-08 0 10p
 linearize v(clk) v(ft1) v(ft2) v(tap1) v(tap2) v(dly) v(g0) v(g1) v(g2) v(g3) v(p0) v(p1) v(p2) v(p3) v(ct) v(cf) v(G10) v(G32) v(P10) v(P32) v(sum0) v(sum1) v(sum2) v(sum3) v(G30) v(P30)
 set wr_singlescale
 wrdata wave.txt v(clk) v(ft1) v(ft2) v(tap1) v(tap2) v(dly) v(g0) v(g1) v(g2) v(g3) v(p0) v(p1) v(p2) v(p3) v(ct) v(cf) v(G10) v(G32) v(P10) v(P32) v(sum0) v(sum1) v(sum2) v(sum3) v(G30) v(P30)

@@ -1,7 +1,0 @@
-windo_slice4 stand-in, mode 11, evaluation window of tap 2, tt corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.param ctrl1=1 ctrl2=1
-.temp 25
-.include benches/tclkdly/slice_window2.cir
-.end

@@ -6,19 +6,21 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 
 ## Cells
 
-| cell | function during evaluation | state |
-|---|---|---|
-| windo_dand2f_1 | X = A & B | layout, DRC, LVS, LEF |
-| windo_cdlao22_1 | X = (A & B) \| (C & D) | layout, DRC, LVS, LEF |
-| windo_dor2f_1 | X = A \| B | not built |
-| windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | not built |
-| windo_cdlao21_1 | X = (A & B) \| C | not built |
-| windo_dmux2f_1 | X = S ? A1 : A0, S and SN dual rail | not built |
-| windo_tclkdly_1 | two delayed inverted taps of A | not built |
-| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | not built |
-| windo_clkbuf_4 | clock buffer | not built |
+| cell | function during evaluation | width (um) | state |
+|---|---|---|---|
+| windo_dand2f_1 | X = A & B | 4.60 | layout, DRC, LVS, LEF |
+| windo_cdlao22_1 | X = (A & B) \| (C & D) | 11.04 | layout, DRC, LVS, LEF |
+| windo_tclkdly_1 | Y1, Y2 = !A after tap delays 1 and 2 | 14.72 | layout, DRC, LVS, LEF |
+| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 22.54 | layout, DRC, LVS, LEF |
+| windo_dor2f_1 | X = A \| B | | not built |
+| windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | | not built |
+| windo_cdlao21_1 | X = (A & B) \| C | | not built |
+| windo_dmux2f_1 | X = S ? A1 : A0, S and SN dual rail | | not built |
+| windo_clkbuf_4 | clock buffer | | not built |
 
-Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or the inputs of each stack are low. signoff/pending lists everything that is not built or not met yet, with the reason.
+Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. doc/dynamic_timing.rst gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
+
+The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. Delay and energy against the kit come with the characteriser.
 
 ## Set-up
 
@@ -40,10 +42,11 @@ The project needs these tools on the machine: Magic, ngspice, the sky130A PDK un
 | cdl/ | one transistor netlist per cell |
 | magic/ | Magic scripts that write GDS and LEF |
 | mag/, lef/ | released views, copied from build/ by `make release-views` |
+| benches/ | schematic sizing decks of the cells |
 | signoff/ | signoff configurations, the locked limits files and the pending list |
-| tests/ | cases written by the project, fixtures taken from elsewhere, planted faults |
-| doc/ | the design review table and reports |
+| tests/ | the router case suite (tests/cases, written by tests/write_cases.py), its rate gate, planted faults |
+| doc/ | the design review table, the dynamic-timing rules and the sizing reports |
 
 ## CI
 
-`.ci/run` prints signoff/pending, installs what is missing and runs `make check`.
+`.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs must fail) and router_li1_spacing (drc of li1_detour must fail) in copies of the project.
