@@ -161,7 +161,7 @@ rect 123 131 153 211
 rect 675 131 705 211
 rect 767 131 797 313
 rect 859 131 889 211
-rect 951 131 981 313
+rect 951 131 981 211
 rect 1043 131 1073 211
 rect 1135 131 1165 313
 rect 2055 131 2085 211
@@ -170,12 +170,11 @@ rect 1779 147 1809 211
 rect 105 211 171 221
 rect 289 211 355 221
 rect 657 211 723 221
-rect 841 211 907 221
+rect 841 211 981 221
 rect 1025 211 1091 221
 rect 1485 211 1551 221
 rect 1669 211 1735 221
-rect 1779 211 1873 221
-rect 2037 211 2103 221
+rect 1779 211 2103 221
 rect 105 221 121 255
 rect 155 221 171 255
 rect 289 221 305 255
@@ -183,26 +182,23 @@ rect 339 221 355 255
 rect 657 221 673 255
 rect 707 221 723 255
 rect 841 221 857 255
-rect 891 221 907 255
+rect 891 221 981 255
 rect 1025 221 1041 255
 rect 1075 221 1091 255
 rect 1485 221 1501 255
 rect 1535 221 1551 255
 rect 1669 221 1685 255
 rect 1719 221 1735 255
-rect 1779 221 1823 255
-rect 1857 221 1873 255
-rect 2037 221 2053 255
+rect 1779 221 2053 255
 rect 2087 221 2103 255
 rect 105 255 171 265
 rect 289 255 355 265
 rect 657 255 723 265
-rect 841 255 907 265
+rect 841 255 981 265
 rect 1025 255 1091 265
 rect 1485 255 1551 265
 rect 1669 255 1735 265
-rect 1779 255 1873 265
-rect 2037 255 2103 265
+rect 1779 255 2103 265
 rect 123 265 153 413
 rect 307 265 337 367
 rect 1503 265 1533 367
@@ -216,18 +212,14 @@ rect 523 289 581 323
 rect 1259 289 1317 323
 rect 1351 289 1409 323
 rect 749 313 815 323
-rect 933 313 999 323
 rect 1117 313 1183 323
 rect 431 323 581 413
 rect 749 323 765 357
 rect 799 323 815 357
-rect 933 323 949 357
-rect 983 323 999 357
 rect 1117 323 1133 357
 rect 1167 323 1183 357
 rect 1259 323 1409 413
 rect 749 357 815 367
-rect 933 357 999 367
 rect 1117 357 1183 367
 rect 123 497 153 523
 rect 307 497 337 523
@@ -245,12 +237,10 @@ rect 857 221 891 255
 rect 1041 221 1075 255
 rect 1501 221 1535 255
 rect 1685 221 1719 255
-rect 1823 221 1857 255
 rect 2053 221 2087 255
 rect 489 289 523 323
 rect 1317 289 1351 323
 rect 765 323 799 357
-rect 949 323 983 357
 rect 1133 323 1167 357
 << locali >>
 rect 0 -17 29 17
@@ -288,11 +278,12 @@ rect 1179 51 1213 68
 rect 1639 51 1673 68
 rect 2099 51 2133 68
 rect 305 85 627 102
-rect 661 85 845 102
+rect 661 85 753 102
+rect 1317 85 1581 119
 rect 1673 85 1765 102
 rect 75 102 109 153
 rect 167 102 201 119
-rect 305 102 845 119
+rect 305 102 753 119
 rect 903 102 937 119
 rect 1179 102 1213 153
 rect 1639 102 1765 119
@@ -300,61 +291,64 @@ rect 1823 102 1857 119
 rect 2007 102 2041 119
 rect 2099 102 2133 153
 rect 305 119 339 153
+rect 1547 119 1581 153
+rect 1731 119 1765 153
 rect 29 153 109 187
 rect 213 153 339 187
-rect 1179 153 1225 187
-rect 1489 153 1673 187
+rect 1547 153 1673 187
+rect 1731 153 1857 187
 rect 2099 153 2179 187
 rect 29 187 63 289
 rect 213 187 247 221
+rect 1179 187 1213 221
 rect 1639 187 1673 221
-rect 2145 187 2179 289
+rect 1823 187 1857 357
+rect 2145 187 2179 221
 rect 105 221 121 255
 rect 155 221 247 255
 rect 289 221 305 255
-rect 339 221 615 255
+rect 339 221 581 255
 rect 657 221 673 255
 rect 707 221 723 255
 rect 841 221 857 255
 rect 891 221 907 255
 rect 1025 221 1041 255
 rect 1075 221 1091 255
-rect 1133 221 1501 255
+rect 1179 221 1259 255
+rect 1485 221 1501 255
 rect 1535 221 1551 255
 rect 1639 221 1685 255
 rect 1719 221 1735 255
-rect 1807 221 1823 255
-rect 1857 221 2053 255
+rect 1961 221 2053 255
 rect 2087 221 2103 255
-rect 213 255 247 289
-rect 857 255 891 289
-rect 1823 255 1857 289
-rect 213 289 293 323
+rect 167 255 247 289
+rect 1225 255 1259 357
+rect 1501 255 1535 289
+rect 1961 255 1995 289
+rect 2145 255 2179 357
+rect 167 289 293 323
 rect 477 289 489 323
 rect 523 289 539 323
 rect 765 289 799 323
-rect 857 289 983 323
+rect 1133 289 1167 323
 rect 1301 289 1317 323
-rect 1351 289 1363 323
-rect 1455 289 1857 323
+rect 1351 289 1397 323
+rect 1501 289 1581 323
 rect 29 323 63 357
 rect 259 323 293 357
 rect 749 323 765 357
 rect 799 323 815 357
-rect 933 323 949 357
-rect 983 323 999 357
 rect 1117 323 1133 357
 rect 1167 323 1183 357
-rect 1455 323 1489 357
-rect 2145 323 2179 357
 rect 29 357 109 391
 rect 259 357 385 391
-rect 1133 357 1167 391
-rect 1259 357 1489 391
+rect 1225 357 1489 391
+rect 1731 357 1857 391
 rect 2099 357 2179 391
 rect 75 391 109 442
 rect 351 391 385 442
 rect 1455 391 1489 442
+rect 1731 391 1765 442
 rect 2099 391 2133 442
 rect 167 425 201 442
 rect 259 425 293 442
@@ -367,7 +361,6 @@ rect 1087 425 1121 442
 rect 1179 425 1213 442
 rect 1547 425 1581 442
 rect 1639 425 1673 442
-rect 1731 425 1765 442
 rect 1823 425 1857 442
 rect 2007 425 2041 442
 rect 75 476 109 493
@@ -438,18 +431,16 @@ rect 1869 -17 1903 17
 rect 1961 -17 1995 17
 rect 2053 -17 2087 17
 rect 2145 -17 2179 17
-rect 811 119 845 153
-rect 1731 119 1765 153
-rect 1225 153 1259 187
-rect 1455 153 1489 187
-rect 581 255 615 289
-rect 1133 255 1167 289
+rect 719 119 753 153
+rect 1317 119 1351 153
+rect 1179 153 1213 187
+rect 581 221 615 255
+rect 2145 221 2179 255
+rect 1363 255 1397 289
 rect 29 289 63 323
 rect 443 289 477 323
-rect 1363 289 1397 323
-rect 2145 289 2179 323
-rect 1225 357 1259 391
-rect 1731 391 1765 425
+rect 1961 289 1995 323
+rect 1547 323 1581 357
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -502,66 +493,99 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2208 17
 rect 0 17 2208 48
-rect 1026 104 1090 107
-rect 1348 104 1412 110
-rect 799 107 1090 110
-rect 1719 107 1777 119
-rect 799 110 1032 119
+rect 1320 88 1348 104
+rect 1026 104 1090 110
+rect 1256 104 1348 107
+rect 707 107 765 119
+rect 1256 107 1363 110
+rect 1026 110 1032 122
 rect 1084 110 1090 162
-rect 1348 110 1354 162
-rect 1406 110 1412 141
-rect 799 119 811 153
-rect 845 119 1032 153
-rect 1719 119 1731 153
-rect 1765 119 1777 153
-rect 1213 141 1271 153
-rect 1406 141 1501 153
-rect 799 153 1032 162
+rect 1256 110 1262 162
+rect 1314 110 1363 119
+rect 707 119 719 153
+rect 753 119 765 122
+rect 1314 119 1317 153
+rect 1351 119 1363 153
+rect 753 122 1032 150
+rect 1167 141 1225 153
+rect 753 150 765 153
+rect 1026 150 1032 162
+rect 707 153 765 165
+rect 1167 153 1179 187
 rect 1213 153 1225 187
-rect 1259 153 1271 187
-rect 1406 153 1455 162
-rect 1489 153 1501 187
-rect 1719 153 1777 391
-rect 799 162 1090 165
-rect 1348 162 1455 168
-rect 1026 165 1090 168
-rect 1351 168 1455 187
-rect 1213 187 1271 357
-rect 1351 187 1501 199
-rect 569 243 1179 255
-rect 569 255 581 289
-rect 615 255 1133 289
-rect 1167 255 1179 289
-rect 1578 274 1642 277
-rect 1854 274 1918 277
-rect 17 277 489 289
-rect 1351 277 1642 280
-rect 1854 277 2191 280
-rect 1351 280 1584 289
-rect 1636 280 1642 332
-rect 1854 280 1860 332
-rect 1912 280 2191 289
+rect 1314 153 1363 162
+rect 1458 156 2084 184
+rect 1026 162 1090 168
+rect 1256 162 1363 165
+rect 1256 165 1320 168
+rect 1458 184 1486 224
+rect 2056 184 2084 190
+rect 1167 187 1225 199
+rect 2056 190 2130 209
+rect 1182 199 1225 224
+rect 569 209 627 221
+rect 2056 209 2191 218
+rect 2102 218 2191 221
+rect 569 221 581 255
+rect 615 221 627 224
+rect 2102 221 2145 252
+rect 2179 221 2191 255
+rect 615 224 658 255
+rect 1182 224 1256 240
+rect 1412 224 1486 243
+rect 1182 240 1320 246
+rect 1351 243 1486 252
+rect 1182 246 1262 252
+rect 1314 246 1320 298
+rect 1228 252 1262 286
+rect 1351 252 1440 255
+rect 2133 252 2145 255
+rect 569 255 658 258
+rect 1351 255 1363 289
+rect 1397 255 1440 286
+rect 2133 255 2191 267
+rect 569 258 1072 267
+rect 630 267 1072 286
+rect 1624 274 1688 280
+rect 17 277 75 289
+rect 431 277 489 289
+rect 1949 277 2007 289
+rect 1624 280 1630 332
+rect 1682 280 1688 292
+rect 1044 286 1072 292
+rect 1256 286 1262 298
+rect 1397 286 1409 289
 rect 17 289 29 323
-rect 63 289 443 323
+rect 63 289 75 292
+rect 431 289 443 292
 rect 477 289 489 323
-rect 569 289 1179 301
-rect 1351 289 1363 323
-rect 1397 289 1584 323
-rect 1912 289 2145 323
-rect 2179 289 2191 323
-rect 17 323 489 335
-rect 1351 323 1584 332
-rect 1912 323 2191 332
-rect 1351 332 1642 335
-rect 1854 332 2191 335
-rect 1578 335 1642 338
-rect 1854 335 1918 338
-rect 1213 357 1225 391
-rect 1259 357 1271 391
-rect 1213 391 1271 403
-rect 1719 391 1731 425
-rect 1765 391 1777 425
-rect 1719 425 1777 437
+rect 1351 289 1409 301
+rect 1949 289 1961 292
+rect 1995 289 2007 323
+rect 63 292 443 320
+rect 1044 292 1118 320
+rect 1682 292 1961 320
+rect 1256 298 1320 304
+rect 1535 311 1593 323
+rect 63 320 75 323
+rect 431 320 443 323
+rect 1090 320 1118 326
+rect 1682 320 1688 332
+rect 1949 320 1961 323
+rect 17 323 75 335
+rect 431 323 489 335
+rect 1535 323 1547 326
+rect 1581 323 1593 357
+rect 1949 323 2007 335
+rect 1090 326 1164 354
+rect 1504 326 1547 357
+rect 1624 332 1688 338
+rect 1136 354 1164 394
+rect 1504 357 1593 360
+rect 1458 360 1593 369
+rect 1458 369 1532 388
+rect 1458 388 1486 394
+rect 1136 394 1486 422
 rect 0 496 2208 527
 rect 0 527 29 561
 rect 63 527 121 561
@@ -591,20 +615,32 @@ rect 2179 527 2208 561
 rect 0 561 2208 592
 << via1 >>
 rect 1032 110 1084 162
-rect 1354 110 1406 162
-rect 1584 280 1636 332
-rect 1860 280 1912 332
+rect 1262 110 1314 162
+rect 1262 246 1314 298
+rect 1630 280 1682 332
 << metal2 >>
-rect 1026 104 1412 110
+rect 1026 104 1090 110
+rect 1256 104 1320 110
 rect 1026 110 1032 162
-rect 1084 110 1354 162
-rect 1406 110 1412 162
-rect 1026 162 1412 168
-rect 1578 274 1918 280
-rect 1578 280 1584 332
-rect 1636 280 1860 332
-rect 1912 280 1918 332
-rect 1578 332 1918 338
+rect 1084 110 1090 122
+rect 1256 110 1262 122
+rect 1314 110 1320 162
+rect 1084 122 1262 150
+rect 1084 150 1090 162
+rect 1256 150 1262 162
+rect 1026 162 1090 168
+rect 1256 162 1320 168
+rect 1256 240 1320 246
+rect 1256 246 1262 298
+rect 1314 246 1320 258
+rect 1314 258 1670 274
+rect 1314 274 1688 280
+rect 1314 280 1630 286
+rect 1682 280 1688 332
+rect 1314 286 1320 298
+rect 1624 286 1630 332
+rect 1256 298 1320 304
+rect 1624 332 1688 338
 << labels >>
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment
@@ -622,7 +658,7 @@ flabel locali s 673 221 707 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
 flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 1133 357 1167 391 0 FreeSans 200 0 0 0 C
+flabel locali s 1133 289 1167 323 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
 flabel locali s 1041 221 1075 255 0 FreeSans 200 0 0 0 D
 port 4 nsew signal input
