@@ -52,10 +52,12 @@ def random_case(name, count, rng):
 
 
 def detour_case():
-    """The shortest way for y0 to the gate of the second inverter passes one track from
-    the contact landing of net I1, so a router that keeps li1 spacing must go round it."""
-    gates = [("inv", ["I0"], "y0", "m0"), ("inv", ["I1"], "y1", "m1"), ("inv", ["y0"], "y2", "m2")]
-    return Case("li1_detour", gates, ["I0", "I1"], ["y1", "y2"], ["y0"])
+    """A nand2 beside a nor2 of the same two inputs. The shortest way of the nor2's output
+    from its n contact passes one track from the contact landing of the nand2's ground, so a
+    router that keeps li1 spacing must go round it. Chosen, among small random cases, as one
+    that a router ignoring li1 spacing breaks li.3 on while the clean router passes."""
+    gates = [("nand2", ["I0", "I1"], "y0", "m0"), ("nor2", ["I1", "I0"], "y1", "m1")]
+    return Case("li1_detour", gates, ["I0", "I1"], ["y0", "y1"], ["m0", "m1"])
 
 
 def stick_text(case):

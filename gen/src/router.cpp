@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <climits>
+#include <functional>
 #include <map>
 #include <set>
 #include <tuple>
@@ -662,6 +663,37 @@ private:
             for (const Shape* other : before)
                 if (clash(mine[b], *other))
                     return edge_of[b];
+        }
+
+        // Pieces of one net that do not touch through their own layer are separate shapes to
+        // DRC and keep the full spacing, corners included, like two nets.
+        for (Layer layer : {Layer::locali, Layer::metal1, Layer::metal2}) {
+            std::vector<const Shape*> pieces;
+            for (const Shape* other : before)
+                if (other->layer == layer)
+                    pieces.push_back(other);
+            const std::size_t first_mine = pieces.size();
+            for (const auto& shape : mine)
+                if (shape.layer == layer)
+                    pieces.push_back(&shape);
+            if (pieces.size() == first_mine)
+                continue;
+            std::vector<std::size_t> parent(pieces.size());
+            for (std::size_t k = 0; k < parent.size(); ++k)
+                parent[k] = k;
+            std::function<std::size_t(std::size_t)> root = [&](std::size_t k) {
+                return parent[k] == k ? k : parent[k] = root(parent[k]);
+            };
+            for (std::size_t a = 0; a < pieces.size(); ++a)
+                for (std::size_t b = a + 1; b < pieces.size(); ++b)
+                    if (pieces[a]->rect.touches(pieces[b]->rect))
+                        parent[root(a)] = root(b);
+            for (std::size_t a = first_mine; a < pieces.size(); ++a)
+                for (std::size_t b = 0; b < pieces.size(); ++b)
+                    if (root(a) != root(b) && within(pieces[a]->rect, pieces[b]->rect, spacing(layer)))
+                        for (std::size_t k = 0; k < mine.size(); ++k)
+                            if (&mine[k] == pieces[a])
+                                return edge_of[k];
         }
 
         // metal notches are filled after routing; li1 is left as drawn, so it must not notch
