@@ -50,3 +50,5 @@ The project needs these tools on the machine: Magic, ngspice, the sky130A PDK un
 ## CI
 
 `.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs must fail) and router_li1_spacing (drc of li1_detour must fail) in copies of the project.
+
+A run of `.ci/run` on a fresh clone, held to 2 cores with `taskset -c 0,1`, took 8 min 48 s of wall time (528 s printed by the script) on 2026-12-20. About 5 of those minutes are signoff's two fault runs, each of which rebuilds the generator and the cells in a copy of the project.

@@ -31,6 +31,8 @@ The midpoint of the nfet pair at position k is s1 to s7. Every pfet is hvt, as i
 
 The footprint holds seven positions, of which five are used. A tap must keep an odd number of inversions, so it moves by two positions at a time and the spares are a pair. Later tuning changes only which position drives each tap and the widths. With seven positions, tap 1 can sit at position 1 or 3 and tap 2 at position 3, 5 or 7, and the row and device count stay the same. Tap 1 is already at the first position, so it can be shortened only by widths (a wider nfet pair at position 1 or a lighter position 2). The sized multiplexer needs exactly that (see Through the sized multiplexer).
 
+In the layout (sticks/windo_tclkdly_1.cpp) every position has three columns: the first nfet under the pfet, the second nfet, and a column for a second pfet finger. A pfet wider than 0.97 um is drawn as two equal fingers in it (position 2 as two of 0.60 um), and otherwise the column is empty. Mirrored positions share their ground node across one more empty column. Widths up to 0.65 um per nfet and 1.94 um per pfet therefore fit without moving a column, and the cell stays 14.72 um wide.
+
 ## Stand-in block
 
 d1 and d2 were estimated on a schematic of windo_slice4 (`benches/tclkdly/slice_d1.cir` and `slice_d2.cir`). Stages 1, 3 and 5 follow the block table of the plan. windo_dand2f_1 and windo_cdlao22_1 are the netlists in `cdl/`. The following are stand-ins in `benches/tclkdly/standins.cir`, sized plainly:
