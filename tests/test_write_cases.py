@@ -40,3 +40,8 @@ def test_every_gate_input_is_driven():
         driven = set(case.inputs) | {gate[2] for gate in case.gates}
         for _, chosen, _, _ in case.gates:
             assert set(chosen) <= driven, case.name
+
+
+def test_no_two_cases_alike():
+    signatures = [str(case.gates) for case in write_cases.suite()]
+    assert len(set(signatures)) == len(signatures)

@@ -117,9 +117,16 @@ def netlist_text(case):
 def suite(seed=SEED, count=20):
     rng = random.Random(seed)
     cases = [detour_case()]
+    seen = {str(cases[0].gates)}
     for k in range(1, count):
         gates = 1 + (k * 7) // count
-        cases.append(random_case(f"case{k:02d}", gates, rng))
+        # a draw that repeats an earlier case adds nothing, so draw again
+        while True:
+            case = random_case(f"case{k:02d}", gates, rng)
+            if str(case.gates) not in seen:
+                break
+        seen.add(str(case.gates))
+        cases.append(case)
     return cases
 
 

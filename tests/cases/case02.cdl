@@ -1,8 +1,8 @@
 * case02, a router case written by tests/write_cases.py
 
 .SUBCKT case02 I0 I1 VGND VNB VPB VPWR y0
-XG0N0 y0 I1 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG0N1 m0 I0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG0P0 y0 I1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG0P1 y0 I0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG0N0 y0 I0 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG0N1 m0 I1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG0P0 y0 I0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG0P1 y0 I1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ENDS

@@ -7,11 +7,11 @@ namespace {
 Stick build() {
     StickBuilder s("case03");
     s.inputs({"I0", "I1"});
-    s.outputs({"y1"});
-    s.nets({"y0", "m0"});
+    s.outputs({"y0", "y1"});
+    s.nets({"m0"});
     s.column("g0c0").nmos("g0n0", "I0", 0.42).pmos("g0p0", "I0", 0.42);
     s.column("g0c1").nmos("g0n1", "I1", 0.42).pmos("g0p1", "I1", 0.42);
-    s.column("g1c0").nmos("g1n0", "y0", 0.42).pmos("g1p0", "y0", 0.42);
+    s.column("g1c0").nmos("g1n0", "I1", 0.42).pmos("g1p0", "I1", 0.42);
     s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] VGND");
     s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | y1 [g1p0] VPWR");
     return s.stick();

@@ -7,12 +7,12 @@ namespace {
 Stick build() {
     StickBuilder s("case04");
     s.inputs({"I0", "I1"});
-    s.outputs({"y1"});
-    s.nets({"y0", "m0", "m1"});
-    s.column("g0c0").nmos("g0n0", "I1", 0.42).pmos("g0p0", "I1", 0.42);
-    s.column("g0c1").nmos("g0n1", "I0", 0.42).pmos("g0p1", "I0", 0.42);
-    s.column("g1c0").nmos("g1n0", "y0", 0.42).pmos("g1p0", "y0", 0.42);
-    s.column("g1c1").nmos("g1n1", "I0", 0.42).pmos("g1p1", "I0", 0.42);
+    s.outputs({"y0", "y1"});
+    s.nets({"m0", "m1"});
+    s.column("g0c0").nmos("g0n0", "I0", 0.42).pmos("g0p0", "I0", 0.42);
+    s.column("g0c1").nmos("g0n1", "I1", 0.42).pmos("g0p1", "I1", 0.42);
+    s.column("g1c0").nmos("g1n0", "I0", 0.42).pmos("g1p0", "I0", 0.42);
+    s.column("g1c1").nmos("g1n1", "I1", 0.42).pmos("g1p1", "I1", 0.42);
     s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] m1 [g1n1] VGND");
     s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | VPWR [g1p0] y1 [g1p1] VPWR");
     return s.stick();

@@ -7,17 +7,18 @@ namespace {
 Stick build() {
     StickBuilder s("case11");
     s.inputs({"I0", "I1", "I2"});
-    s.outputs({"y0", "y2", "y3"});
-    s.nets({"y1", "m0", "m1", "m3"});
-    s.column("g0c0").nmos("g0n0", "I1", 0.42).pmos("g0p0", "I1", 0.42);
-    s.column("g0c1").nmos("g0n1", "I2", 0.42).pmos("g0p1", "I2", 0.42);
-    s.column("g1c0").nmos("g1n0", "I1", 0.42).pmos("g1p0", "I1", 0.42);
-    s.column("g1c1").nmos("g1n1", "I0", 0.42).pmos("g1p1", "I0", 0.42);
+    s.outputs({"y2", "y3"});
+    s.nets({"y0", "y1", "m0", "m1", "m2", "m3"});
+    s.column("g0c0").nmos("g0n0", "I0", 0.42).pmos("g0p0", "I0", 0.42);
+    s.column("g0c1").nmos("g0n1", "I1", 0.42).pmos("g0p1", "I1", 0.42);
+    s.column("g1c0").nmos("g1n0", "y0", 0.42).pmos("g1p0", "y0", 0.42);
+    s.column("g1c1").nmos("g1n1", "I2", 0.42).pmos("g1p1", "I2", 0.42);
     s.column("g2c0").nmos("g2n0", "I1", 0.42).pmos("g2p0", "I1", 0.42);
+    s.column("g2c1").nmos("g2n1", "y1", 0.42).pmos("g2p1", "y1", 0.42);
     s.column("g3c0").nmos("g3n0", "I2", 0.42).pmos("g3p0", "I2", 0.42);
-    s.column("g3c1").nmos("g3n1", "y1", 0.42).pmos("g3p1", "y1", 0.42);
-    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] m1 [g1n1] VGND | y2 [g2n0] VGND | VGND [g3n0] y3 [g3n1] VGND");
-    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | VPWR [g1p0] y1 [g1p1] VPWR | y2 [g2p0] VPWR | VPWR [g3p0] m3 [g3p1] y3");
+    s.column("g3c1").nmos("g3n1", "I0", 0.42).pmos("g3p1", "I0", 0.42);
+    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | VGND [g1n0] y1 [g1n1] VGND | VGND [g2n0] y2 [g2n1] VGND | VGND [g3n0] y3 [g3n1] VGND");
+    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | VPWR [g1p0] m1 [g1p1] y1 | VPWR [g2p0] m2 [g2p1] y2 | VPWR [g3p0] m3 [g3p1] y3");
     return s.stick();
 }
 

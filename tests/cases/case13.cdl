@@ -1,22 +1,22 @@
 * case13, a router case written by tests/write_cases.py
 
-.SUBCKT case13 I0 I1 I2 VGND VNB VPB VPWR y0 y1 y2 y3 y4
-XG0N0 y0 I1 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG0N1 m0 I2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG0P0 y0 I1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG0P1 y0 I2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG1N0 y1 I0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG1N1 y1 I2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG1P0 m1 I0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG1P1 y1 I2 m1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG2N0 y2 I0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG2N1 y2 I2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG2P0 m2 I0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG2P1 y2 I2 m2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG3N0 y3 I2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG3P0 y3 I2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG4N0 y4 I2 m4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG4N1 m4 I1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XG4P0 y4 I2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG4P1 y4 I1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.SUBCKT case13 I0 I1 I2 VGND VNB VPB VPWR y1 y2 y4
+XG0N0 y0 I0 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG0N1 m0 I1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG0P0 y0 I0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG0P1 y0 I1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG1N0 y1 I2 m1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG1N1 m1 I0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG1P0 y1 I2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG1P1 y1 I0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG2N0 y2 y0 m2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG2N1 m2 I1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG2P0 y2 y0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG2P1 y2 I1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG3N0 y3 I1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG3N1 y3 y0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG3P0 m3 I1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG3P1 y3 y0 m3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XG4N0 y4 y3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG4P0 y4 y3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ENDS

@@ -6,21 +6,22 @@ namespace {
 
 Stick build() {
     StickBuilder s("case16");
-    s.inputs({"I0", "I1", "I2", "I3"});
-    s.outputs({"y0", "y3", "y5"});
-    s.nets({"y1", "y2", "y4", "m0", "m2", "m4", "m5"});
-    s.column("g0c0").nmos("g0n0", "I2", 0.42).pmos("g0p0", "I2", 0.42);
-    s.column("g0c1").nmos("g0n1", "I1", 0.42).pmos("g0p1", "I1", 0.42);
-    s.column("g1c0").nmos("g1n0", "I3", 0.42).pmos("g1p0", "I3", 0.42);
-    s.column("g2c0").nmos("g2n0", "y1", 0.42).pmos("g2p0", "y1", 0.42);
-    s.column("g2c1").nmos("g2n1", "I2", 0.42).pmos("g2p1", "I2", 0.42);
-    s.column("g3c0").nmos("g3n0", "y2", 0.42).pmos("g3p0", "y2", 0.42);
-    s.column("g4c0").nmos("g4n0", "I0", 0.42).pmos("g4p0", "I0", 0.42);
-    s.column("g4c1").nmos("g4n1", "I1", 0.42).pmos("g4p1", "I1", 0.42);
-    s.column("g5c0").nmos("g5n0", "I0", 0.42).pmos("g5p0", "I0", 0.42);
-    s.column("g5c1").nmos("g5n1", "y4", 0.42).pmos("g5p1", "y4", 0.42);
-    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] VGND | y2 [g2n0] m2 [g2n1] VGND | y3 [g3n0] VGND | VGND [g4n0] y4 [g4n1] VGND | VGND [g5n0] y5 [g5n1] VGND");
-    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | y1 [g1p0] VPWR | VPWR [g2p0] y2 [g2p1] VPWR | y3 [g3p0] VPWR | VPWR [g4p0] m4 [g4p1] y4 | VPWR [g5p0] m5 [g5p1] y5");
+    s.inputs({"I0", "I3"});
+    s.outputs({"y3", "y4", "y5"});
+    s.nets({"y0", "y1", "y2", "m0", "m1", "m3", "m4", "m5"});
+    s.column("g0c0").nmos("g0n0", "I0", 0.42).pmos("g0p0", "I0", 0.42);
+    s.column("g0c1").nmos("g0n1", "I3", 0.42).pmos("g0p1", "I3", 0.42);
+    s.column("g1c0").nmos("g1n0", "I0", 0.42).pmos("g1p0", "I0", 0.42);
+    s.column("g1c1").nmos("g1n1", "y0", 0.42).pmos("g1p1", "y0", 0.42);
+    s.column("g2c0").nmos("g2n0", "I3", 0.42).pmos("g2p0", "I3", 0.42);
+    s.column("g3c0").nmos("g3n0", "I3", 0.42).pmos("g3p0", "I3", 0.42);
+    s.column("g3c1").nmos("g3n1", "y2", 0.42).pmos("g3p1", "y2", 0.42);
+    s.column("g4c0").nmos("g4n0", "I3", 0.42).pmos("g4p0", "I3", 0.42);
+    s.column("g4c1").nmos("g4n1", "y1", 0.42).pmos("g4p1", "y1", 0.42);
+    s.column("g5c0").nmos("g5n0", "y0", 0.42).pmos("g5p0", "y0", 0.42);
+    s.column("g5c1").nmos("g5n1", "I3", 0.42).pmos("g5p1", "I3", 0.42);
+    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | VGND [g1n0] y1 [g1n1] VGND | y2 [g2n0] VGND | y3 [g3n0] m3 [g3n1] VGND | VGND [g4n0] y4 [g4n1] VGND | y5 [g5n0] m5 [g5n1] VGND");
+    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | VPWR [g1p0] m1 [g1p1] y1 | y2 [g2p0] VPWR | VPWR [g3p0] y3 [g3p1] VPWR | VPWR [g4p0] m4 [g4p1] y4 | VPWR [g5p0] y5 [g5p1] VPWR");
     return s.stick();
 }
 
