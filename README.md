@@ -33,7 +33,11 @@ Two commands, run from the repository's root:
 
 The project needs these tools on the machine: Magic, ngspice, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command. Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item listed in signoff/pending.
 
-## Layout
+## Layout generator
+
+windo-gen places one gate column per site, with the diffusion contacts on the nodes between columns and every gate's poly contact in the band between the n and p rows. Neighbouring columns whose gates share a net share one contact through a poly bar. Where two devices of different width share a node, or where a diffusion strip breaks, the generator adds sites by itself. It routes on a grid of 0.23 um by 0.17 um, half the kit's li1 track pitch in each direction, over li1, met1 and met2, and puts every pin on the kit's track grid. The kit's DRC and LVS decks, run by signoff, decide whether a cell is clean.
+
+## Folders
 
 | folder | contents |
 |---|---|
@@ -51,4 +55,4 @@ The project needs these tools on the machine: Magic, ngspice, the sky130A PDK un
 
 `.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs must fail) and router_li1_spacing (drc of li1_detour must fail) in copies of the project.
 
-A run of `.ci/run` on a fresh clone, held to 2 cores with `taskset -c 0,1`, took 8 min 48 s of wall time (528 s printed by the script) on 2026-12-20. About 5 of those minutes are signoff's two fault runs, each of which rebuilds the generator and the cells in a copy of the project.
+A run of `.ci/run` on a fresh clone, held to 2 cores with `taskset -c 0,1`, took 9 min 15 s of wall time (555 s printed by the script) on 2026-12-20. About 5 of those minutes are signoff's two fault runs, each of which rebuilds the generator and the cells in a copy of the project.
