@@ -5,6 +5,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC_VIEWS := magic -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl
 BUILD := build
 GEN := $(BUILD)/gen/windo-gen
 CELLS := $(sort $(basename $(notdir $(wildcard sticks/*.cpp))))
@@ -49,7 +50,7 @@ $(BUILD)/mag/%.mag: $(GEN)
 
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(BUILD)/mag/%.mag magic/views.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/logs
-	WINDO_CELL=$* WINDO_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl \
+	WINDO_CELL=$* WINDO_BUILD=$(BUILD) $(MAGIC_VIEWS) \
 	  </dev/null >$(BUILD)/logs/$*.views.log 2>&1 || { cat $(BUILD)/logs/$*.views.log; exit 1; }
 	@test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
 
@@ -61,7 +62,7 @@ cases: $(CASE_GEN)
 	@for case in $(CASES); do \
 	  rm -f $(BUILD)/cases/mag/$$case.mag $(BUILD)/cases/gds/$$case.gds; \
 	  if $(CASE_GEN) $$case -o $(BUILD)/cases/mag/$$case.mag 2> $(BUILD)/cases/logs/$$case.gen.log; then \
-	    WINDO_CELL=$$case WINDO_BUILD=$(BUILD)/cases magic -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl \
+	    WINDO_CELL=$$case WINDO_BUILD=$(BUILD)/cases $(MAGIC_VIEWS) \
 	      </dev/null >$(BUILD)/cases/logs/$$case.views.log 2>&1 || { cat $(BUILD)/cases/logs/$$case.views.log; exit 1; }; \
 	  else \
 	    echo "cases: $$case was not routed, see $(BUILD)/cases/logs/$$case.gen.log"; \

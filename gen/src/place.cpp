@@ -194,6 +194,12 @@ private:
                     continue;
                 if (device->width < kDeviceWidthMin)
                     throw StickError(device->where, "device " + device->name + " is narrower than 0.42 um");
+                const bool n_side = column.n && &*column.n == device;
+                const int widest = n_side ? kNwellBottom - kNDiffToNwell - kNDiffBottom
+                                          : kPDiffTop - kNwellBottom - kNwellEnclosePDiff;
+                if (device->width > widest)
+                    throw StickError(device->where, "device " + device->name + " is wider than the row allows (" +
+                                                        std::to_string(widest) + " nm); draw it as fingers");
                 if (!known_.count(device->gate))
                     throw StickError(device->where, "unknown net " + device->gate + " on the gate of " + device->name);
                 length = std::max(length, device->length);

@@ -698,22 +698,15 @@ private:
 
         // metal notches are filled after routing; li1 is left as drawn, so it must not notch
         for (Layer layer : {Layer::locali}) {
-            std::vector<Rect> material;
             Rect reach;
-            bool any = false;
-            for (const auto& shape : mine)
-                if (shape.layer == layer) {
-                    material.push_back(shape.rect);
-                    reach = any ? reach.unite(shape.rect) : shape.rect;
-                    any = true;
-                }
-            if (!any)
+            if (!bounds(mine, layer, reach))
                 continue;
             const int gap = spacing(layer);
             const Rect window = reach.grown(3 * gap);
-            for (const Shape* other : before)
-                if (other->layer == layer && other->rect.overlaps(window))
-                    material.push_back(other->rect);
+            std::vector<Rect> material = own_material(net, layer, window);
+            for (const auto& shape : mine)
+                if (shape.layer == layer)
+                    material.push_back(shape.rect);
             const Rect notch = find_notch(material, window, gap);
             if (notch.empty())
                 continue;
@@ -837,30 +830,39 @@ private:
         return std::vector<int>(bad.begin(), bad.end());
     }
 
+    static bool bounds(const std::vector<Shape>& shapes, Layer layer, Rect& box) {
+        bool any = false;
+        for (const auto& shape : shapes)
+            if (shape.layer == layer) {
+                box = any ? box.unite(shape.rect) : shape.rect;
+                any = true;
+            }
+        return any;
+    }
+
+    // a net's routed and drawn conductors on one layer that reach into a window
+    std::vector<Rect> own_material(int net, Layer layer, const Rect& window) const {
+        std::vector<Rect> material;
+        for (const auto& shape : owned_[net])
+            if (shape.layer == layer && shape.rect.overlaps(window))
+                material.push_back(shape.rect);
+        for (const Shape* shape : fixed_own_[net])
+            if (shape->layer == layer && shape->rect.overlaps(window))
+                material.push_back(shape->rect);
+        return material;
+    }
+
     // Wires are narrower than via landings, so a turn beside a via leaves a slot in its own
     // net's metal. Each is filled, and a fill that would come near another net is an error.
     void fill_metal_notches() {
         for (std::size_t n = 0; n < owned_.size(); ++n)
             for (Layer layer : {Layer::metal1, Layer::metal2}) {
-                std::vector<Rect> material;
                 Rect box;
-                bool any = false;
-                for (const auto& shape : owned_[n])
-                    if (shape.layer == layer) {
-                        box = any ? box.unite(shape.rect) : shape.rect;
-                        any = true;
-                    }
-                if (!any)
+                if (!bounds(owned_[n], layer, box))
                     continue;
                 const int gap = spacing(layer);
                 const Rect window = box.grown(3 * gap);
-                for (const auto& shape : owned_[n])
-                    if (shape.layer == layer)
-                        material.push_back(shape.rect);
-                for (const Shape* shape : fixed_own_[n])
-                    if (shape->layer == layer && shape->rect.overlaps(window))
-                        material.push_back(shape->rect);
-                for (const auto& rect : notch_fill(material, window, gap)) {
+                for (const auto& rect : notch_fill(own_material(int(n), layer, window), window, gap)) {
                     const Shape fill{layer, rect, int(n)};
                     for (std::size_t other = 0; other < owned_.size(); ++other)
                         for (const auto& shape : owned_[other])

@@ -38,14 +38,12 @@ constexpr int kPContactY = 2295;
 constexpr int kEdgeNode = 460;           // first node from a cell side, difftap.3 across the abutment
 
 // diffusion
-constexpr int kDiffWidthMin = 150;       // difftap.1
 constexpr int kDiffSpacing = 270;        // difftap.3
 constexpr int kNDiffToNwell = 340;       // difftap.9
 constexpr int kNwellEnclosePDiff = 180;  // difftap.8
 constexpr int kDeviceWidthMin = 420;     // smallest width the kit's models bin without special devices
 
 // poly
-constexpr int kPolyWidthMin = 150;       // poly.1a
 constexpr int kPolySpacing = 210;        // poly.2
 constexpr int kPolyToDiff = 75;          // poly.4
 constexpr int kDiffBeyondGate = 250;     // poly.7
@@ -66,16 +64,13 @@ constexpr int kPolyLiconToDiff = 190;    // licon.14
 constexpr int kLiWidth = 170;            // li.1
 constexpr int kLiSpacing = 170;          // li.3
 constexpr int kLiEncloseLiconOneWay = 80; // li.5
-constexpr long kLiAreaMin = 56100;       // li.6, in nm2
 
 // mcon and met1
 constexpr int kMcon = 170;               // ct.1
 constexpr int kMconSpacing = 190;        // ct.2
 constexpr int kMet1Width = 140;          // met1.1
 constexpr int kMet1Spacing = 140;        // met1.2
-constexpr int kMet1EncloseMcon = 30;     // met1.4
 constexpr int kMet1EncloseMconOneWay = 60; // met1.5
-constexpr long kMet1AreaMin = 83000;     // met1.6, in nm2
 
 // via1 and met2, as Magic draws via1 (cut plus via.4a on each side)
 constexpr int kVia1Drawn = 260;          // via.1a plus two via.4a

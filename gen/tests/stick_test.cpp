@@ -144,3 +144,27 @@ BOOST_AUTO_TEST_CASE(off_grid_width_names_its_line) {
         return std::string(error.what()).find("stick_test.cpp:" + std::to_string(line) + ":") != std::string::npos;
     });
 }
+
+// the row holds an nfet up to 0.73 um (difftap.9 to the nwell) and a pfet up to 1.0 um (difftap.8)
+Stick wide(double n_width, double p_width, int& line) {
+    StickBuilder s("test_wide");
+    s.inputs({"A", "B"});
+    s.outputs({"Y", "Z"});
+    line = __LINE__ + 1;
+    s.column("a").nmos("mn", "A", n_width);
+    s.column("gap");
+    s.column("gap2");
+    s.column("b").pmos("mp", "B", p_width);
+    s.strip(Side::n, "Y [mn] VGND");
+    s.strip(Side::p, "Z [mp] VPWR");
+    return s.stick();
+}
+
+BOOST_AUTO_TEST_CASE(device_wider_than_the_row_names_its_line) {
+    int line = 0;
+    BOOST_CHECK_NO_THROW(place(wide(0.73, 1.0, line)));
+    const Stick n_wide = wide(0.735, 1.0, line);
+    expect_error(n_wide, line, "mn is wider than the row allows");
+    const Stick p_wide = wide(0.73, 1.005, line);
+    expect_error(p_wide, line + 3, "mp is wider than the row allows");
+}
