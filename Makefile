@@ -9,8 +9,17 @@ MAGIC_VIEWS := magic -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl
 BUILD := build
 GEN := $(BUILD)/gen/windo-gen
 CELLS := $(sort $(basename $(notdir $(wildcard sticks/*.cpp))))
-APT_PACKAGES := cmake g++ make libboost-graph-dev
+APT_PACKAGES := cmake g++ make libboost-graph-dev ccache python3-pytest
 TOOLS := magic ngspice signoff
+# pytest comes from apt, so the tests run on the system Python that apt serves
+PYTEST := /usr/bin/python3 -m pytest
+
+# compiles are cached on paths relative to the checkout, so a fault build in signoff's copy
+# of the project recompiles only the files its patch touches
+export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+export CCACHE_MAXSIZE := 200M
 
 CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.cpp))))
 CASE_GEN := $(BUILD)/gen/windo-cases
@@ -31,17 +40,17 @@ deps:
 	  echo "deps: installing$$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
 	fi
-	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "deps: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "deps: no sky130A under $(PDK_ROOT)" >&2; exit 1; }
 
 gen: $(GEN)
 
 $(GEN) $(CASE_GEN) &: $(wildcard gen/CMakeLists.txt gen/src/* gen/tests/* sticks/*.cpp tests/cases/*.cpp)
-	@# a build tree copied from another checkout keeps that checkout's paths, so start afresh
+	@# a build tree copied from another checkout keeps that checkout's paths, so configure afresh
+	@# and let the compiler cache supply the objects
 	@if [ -f $(BUILD)/gen/CMakeCache.txt ] && \
 	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/gen" $(BUILD)/gen/CMakeCache.txt; then rm -rf $(BUILD)/gen; fi
-	cmake -S gen -B $(BUILD)/gen -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	cmake -S gen -B $(BUILD)/gen -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache -Wno-dev >/dev/null
 	cmake --build $(BUILD)/gen -j2 >/dev/null
 
 $(BUILD)/mag/%.mag: $(GEN)
@@ -76,10 +85,9 @@ release-views: views
 
 test: $(GEN)
 	cd $(BUILD)/gen && ctest --output-on-failure
-	python3 -m pytest -q tests
+	$(PYTEST) -q tests
 
 check: views cases test
-	@echo "== signoff/pending"; cat signoff/pending
 	signoff run signoff/windo.toml
 	signoff run signoff/cases.toml
 	python3 tests/case_rate.py --report $(BUILD)/signoff/cases/report.json --logs $(BUILD)/cases/logs tests/cases

@@ -1,9 +1,7 @@
 Timing and margins of the dynamic cells
 =======================================
 
-This page sets how the characteriser, the cell benches and the block's constraints treat the dynamic cells (windo_dand2f_1, windo_dor2f_1, windo_cdlao22_1, windo_cdlao22_2, windo_cdlao21_1, windo_dmux2f_1). It replaces three rules of the first plan, each of which a short simulation of the sized schematics showed wrong (doc/cell_sizing.md, decks in benches/sizing/), and it takes in the findings of one review of those replacements (doc/design_review.rst, R1 to R11).
-
-A dynamic cell has a precharge phase (CLK low, X low) and an evaluation phase (CLK high, X rises once if the function is true). A static state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. An evaluating data state is a legal assignment of the data inputs, held through the evaluation phase, for which the function is true. For windo_cdlao22_1 these are the states with A = B = 1 or C = D = 1, for example A = B = 1 with C = D = 0, C = D = 1 with A = B = 0, and all four high.
+A dynamic cell of the library (windo_dand2f_1, windo_dor2f_1, windo_cdlao22_1, windo_cdlao22_2, windo_cdlao21_1, windo_dmux2f_1) has a precharge phase (CLK low, X low) and an evaluation phase (CLK high, X rises once if the function is true). A static state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. An evaluating data state is a legal assignment of the data inputs, held through the evaluation phase, for which the function is true. For windo_cdlao22_1 these are the states with A = B = 1 or C = D = 1, for example A = B = 1 with C = D = 0, C = D = 1 with A = B = 0, and all four high.
 
 Inputs that come from other dynamic cells are high at the start of precharge and fall during it. A cell whose FCLK is held high therefore passes through a fight between its precharge device and its stack for as long as a whole stack is still high. That transient is bounded by the data check below and is not a legal static state.
 
@@ -49,3 +47,8 @@ Verilog model
 -------------
 
 The Verilog model of a dynamic cell drives X low only while CLK is low and FCLK is low or the function is false. With FCLK held high and a stack still on, X keeps the function. The specify block holds the precharge-ripple arcs as well as the evaluate and precharge arcs.
+
+Basis
+-----
+
+These rules govern the characteriser, the cell benches and the block's constraints. Three of them replace rules of the first plan that short simulations of the sized schematics showed wrong (Cell sizing), and they take in the findings R1 to R11 of one review of the replacements (Design review findings, Review of the changed rules).
