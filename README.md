@@ -22,6 +22,17 @@ Every dynamic cell precharges its output low while CLK is low. A state is legal 
 
 The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. Delay and energy against the kit come with the characteriser.
 
+## Metal inside the cells
+
+The kit's cells of the same row use li1 alone inside the cell, so a block router keeps every met1 and met2 track over them. Four Windo cells still carry metal of their own beside the rails, as `python3 tests/metal_area.py mag/*.mag` measures it from the released layouts. The same figures came out of KLayout's area of layers 68/20 and 69/20 in the built GDS. Both met2 wires are listed in signoff/pending.
+
+| cell | met1 besides the rails (um2) | met2 (um2) |
+|---|---|---|
+| windo_cdlao22_1 | 3.39 | 0.76 |
+| windo_dand2f_1 | 0.62 | 0.00 |
+| windo_tclkdly_1 | 1.03 | 0.00 |
+| windo_tclkmux2_1 | 12.37 | 11.85 |
+
 ## Set-up
 
 Two commands, run from the repository's root:
