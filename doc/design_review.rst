@@ -43,7 +43,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - pfet_01v8_hvt at W = 0.42 um, L = 0.5 um stops ngspice at ss with a negative Dsub.
      - medium
      - Keeper sizes come only from sizes that simulate at every corner. The characteriser stops with the device named when one does not.
-     - Keeper sizes: the sizing runs in doc/cell_sizing.md. The characteriser's stop is *open* with the characteriser.
+     - Keeper sizes: the sizing runs of Cell sizing. The characteriser's stop is *open* with the characteriser.
    * - B1
      - A 1,000-transistor stand-in took 73 s for 45 ns of transient at a 10 ps step. The planned runs came to about 30 minutes on 2 cores before signoff's own runs.
      - high
@@ -58,7 +58,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - With the keeper deleted, a 30% noise pulse left the dand2f node at 1.74 V after 25 ns at ss, above the 0.79 V threshold, so the fault was not caught.
      - high
      - The noise pulse is 40% of VDD for the whole test-mode evaluation phase, at least 25 ns. no_keeper deletes the keeper of windo_dand2f_1.
-     - The 40% pulse is used in the sizing runs of doc/cell_sizing.md. The cell bench and the no_keeper fault are *open* with the characteriser.
+     - The 40% pulse is used in the sizing runs of Cell sizing. The cell bench and the no_keeper fault are *open* with the characteriser.
    * - B4
      - With FCLK high in precharge and the data high, the precharge device fights the stack and the rise-fall figure was 730% for every size.
      - high
@@ -88,7 +88,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - A slice limits file with tt and ss only would be refused, because an analog configuration needs tt and two extremes. Long-channel delay stages tracked the logic path worse across corners than minimum-length ones.
      - medium
      - The slice limits have an ff corner. The delay chain's stage type is chosen so that its corner ratios match the d1 path within 2%, and the tt window is aimed at the middle of the corner spread.
-     - The locked slice.limits.toml has the ff corner. The stage was chosen by benches/tclkdly/chain_ratio_*.sp against the schematic d1 path of benches/tclkdly/slice_d1_*.sp: two series nfet_01v8 under one pfet_01v8_hvt, all at L = 0.15 um, came within 1.7% at ss and 0.1% at ff, where plain minimum inverters missed by 7.0% and 4.3% (doc/tclkdly_sizing.md). windo_tclkdly_1 has a fixed footprint of seven positions, two of them spare. The tuning of the taps on the routed block is *open* with the block.
+     - The locked slice.limits.toml has the ff corner. The stage was chosen by benches/tclkdly/chain_ratio_*.sp against the schematic d1 path of benches/tclkdly/slice_d1_*.sp: two series nfet_01v8 under one pfet_01v8_hvt, all at L = 0.15 um, came within 1.7% at ss and 0.1% at ff, where plain minimum inverters missed by 7.0% and 4.3% (windo_tclkdly_1 sizing, Stage type). windo_tclkdly_1 has a fixed footprint of seven positions, two of them spare. The tuning of the taps on the routed block is *open* with the block.
    * - L5
      - li1 tracks on the 0.46 by 0.34 um grid already meet the 0.17 um spacing, so a router that ignores li1 spacing can write the same layout and the fault is never caught.
      - medium
@@ -98,7 +98,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
 Cases from the second reading of the plan
 -----------------------------------------
 
-Three cases were raised by reading the plan. Each was run on the sized schematics (doc/cell_sizing.md) and each held, so the plan was changed as doc/dynamic_timing.rst describes.
+Three cases were raised by reading the plan. Each was run on the sized schematics (Cell sizing) and each held, so the plan was changed as Timing and margins of the dynamic cells describes.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ Three cases were raised by reading the plan. Each was run on the sized schematic
 Review of the changed rules
 ---------------------------
 
-The changed rules were reviewed once, before any further design work, by a reviewer who had no part in them and got only the requirements and the new rules. The reviewer worked cases through them with short ngspice runs on the sized schematics and on variants of them. Its findings and the fix each took are below. The rules in doc/dynamic_timing.rst are the fixed ones.
+The changed rules were reviewed once, before any further design work, by a reviewer who had no part in them and got only the requirements and the new rules. The reviewer worked cases through them with short ngspice runs on the sized schematics and on variants of them. Its findings and the fix each took are below. The rules in Timing and margins of the dynamic cells are the fixed ones.
 
 .. list-table::
    :header-rows: 1
@@ -193,4 +193,24 @@ The changed rules were reviewed once, before any further design work, by a revie
      - The page said the threshold "rises" while quoting the lower figure first.
      - low
      - Reworded.
-     - doc/dynamic_timing.rst.
+     - Timing and margins of the dynamic cells.
+
+Review of the next issues
+-------------------------
+
+The issues that follow the first four cells were read once, with the project as it stood, by a reviewer who had no part in them. Its findings are entered here as the issue that carries each fix lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N4
+     - The committed fault patches hold context lines of the files they change. Once the stick devices take the CDL's instance names, tests/faults/swap_ac_cdlao22.patch no longer applies, and once the router is split into units, router_li1_spacing.patch names a function in a file that no longer holds it. A fault that can't be planted fails, so CI can't be green, and a patch mended by hand could miss the case it was made for.
+     - high
+     - Every change to a file that a fault patch touches derives that patch again in the same change, and the faults are run again on a clean copy. li1_detour must still break li.3 under the patched router.
+     - The patches derived again on the renamed sticks and the split router, and signoff's faults check of signoff/windo.toml and signoff/cases.toml, which plants each patch in a copy in every CI run and must see lvs of windo_cdlao22_1 and drc of li1_detour fail.
