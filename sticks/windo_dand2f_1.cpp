@@ -11,15 +11,15 @@ Stick dand2f() {
     s.nets({"dyn", "s1", "s2"});
     s.probes({"dyn"});
 
-    s.column("out").nmos("mn_out", "dyn", 0.42).pmos("mp_out", "dyn", 0.97);
-    s.column("keep").pmos("mp_keep", "X", 0.42, 0.75);
-    s.column("pre").pmos("mp_pre", "CLK", 0.8);
-    s.column("a").nmos("mn_a", "A", 0.65);
-    s.column("b").nmos("mn_b", "B", 0.65);
-    s.column("foot").nmos("mn_foot", "FCLK", 0.65);
+    s.column("output").nmos("XOUTN", "dyn", 0.42).pmos("XOUTP", "dyn", 0.97);
+    s.column("keeper").pmos("XKEEPER", "X", 0.42, 0.75);
+    s.column("precharge").pmos("XPRECHARGE", "CLK", 0.8);
+    s.column("a").nmos("XA", "A", 0.65);
+    s.column("b").nmos("XB", "B", 0.65);
+    s.column("footer").nmos("XFOOTER", "FCLK", 0.65);
 
-    s.strip(Side::n, "X [mn_out] VGND | dyn [mn_a] s1 [mn_b] s2 [mn_foot] VGND");
-    s.strip(Side::p, "X [mp_out] VPWR [mp_keep] dyn [mp_pre] VPWR");
+    s.strip(Side::n, "X [XOUTN] VGND | dyn [XA] s1 [XB] s2 [XFOOTER] VGND");
+    s.strip(Side::p, "X [XOUTP] VPWR [XKEEPER] dyn [XPRECHARGE] VPWR");
     return s.stick();
 }
 

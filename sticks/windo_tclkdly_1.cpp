@@ -7,12 +7,14 @@ namespace {
 // Seven stage positions, each an nfet pair in series under one pfet. Every position keeps
 // a column for a second pfet finger, and mirrored pairs share their ground node across an
 // empty column, so that retuning widths or moving a tap never changes the footprint.
+// A pfet wider than 0.97 um is drawn as two fingers, XP<k> and XP<k>_F2, of the netlist's
+// one device XP<k>.
 struct Position {
     const char* in;
     const char* out;
     const char* mid;
-    double p;      // total pfet width
-    double n;      // width of each nfet
+    double pfet_width;
+    double nfet_width;
 };
 
 const Position kPositions[] = {
@@ -37,33 +39,36 @@ Stick tclkdly() {
     for (int k = 0; k < count; ++k) {
         const Position& at = kPositions[k];
         const std::string tag = std::to_string(k + 1);
-        const bool fingers = at.p > 0.97;
-        const double finger = fingers ? at.p / 2 : at.p;
+        const bool two_fingers = at.pfet_width > 0.97;
+        const double finger_width = two_fingers ? at.pfet_width / 2 : at.pfet_width;
         const bool mirrored = k % 2 == 1;
-        const std::string na = "[mn_a" + tag + "]", nb = "[mn_b" + tag + "]";
-        const std::string p1 = "[mp" + tag + "]", p2 = "[mp" + tag + "f]";
-        auto top = [&] { s.column("top" + tag).nmos("mn_a" + tag, at.in, at.n).pmos("mp" + tag, at.in, finger); };
-        auto foot = [&] { s.column("foot" + tag).nmos("mn_b" + tag, at.in, at.n); };
-        auto spare_finger = [&] {
-            if (fingers)
-                s.column("finger" + tag).pmos("mp" + tag + "f", at.in, finger);
+
+        const std::string upper_nfet = "XNA" + tag, lower_nfet = "XNB" + tag;
+        const std::string pfet = "XP" + tag, pfet_finger = pfet + "_F2";
+        auto upper = [&] { s.column("upper" + tag).nmos(upper_nfet, at.in, at.nfet_width).pmos(pfet, at.in, finger_width); };
+        auto lower = [&] { s.column("lower" + tag).nmos(lower_nfet, at.in, at.nfet_width); };
+        auto finger = [&] {
+            if (two_fingers)
+                s.column("finger" + tag).pmos(pfet_finger, at.in, finger_width);
             else
                 s.column("finger" + tag);
         };
+
         const std::string out = at.out, mid = at.mid;
         if (!mirrored) {
-            top();
-            foot();
-            spare_finger();
-            n_order += (k ? " | " : "") + out + " " + na + " " + mid + " " + nb + " VGND";
-            p_order += (k ? " | " : "") + std::string("VPWR ") + p1 + " " + out + (fingers ? " " + p2 + " VPWR" : "");
+            upper();
+            lower();
+            finger();
+            n_order += (k ? " | " : "") + out + " [" + upper_nfet + "] " + mid + " [" + lower_nfet + "] VGND";
+            p_order += (k ? " | " : "") + std::string("VPWR [") + pfet + "] " + out +
+                       (two_fingers ? " [" + pfet_finger + "] VPWR" : "");
         } else {
             s.column("between" + tag);
-            spare_finger();
-            foot();
-            top();
-            n_order += " " + nb + " " + mid + " " + na + " " + out;
-            p_order += std::string(" | ") + (fingers ? "VPWR " + p2 + " " : "") + out + " " + p1 + " VPWR";
+            finger();
+            lower();
+            upper();
+            n_order += " [" + lower_nfet + "] " + mid + " [" + upper_nfet + "] " + out;
+            p_order += std::string(" | ") + (two_fingers ? "VPWR [" + pfet_finger + "] " : "") + out + " [" + pfet + "] VPWR";
         }
     }
     s.strip(Side::n, n_order);
