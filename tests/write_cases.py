@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the router's case suite into tests/cases: small random CMOS cells of growing
-density, each as a stick (C++ for windo-gen) and its own netlist, written from the
-symbolic case and never from a layout. Run once with the fixed seed; the output is
-committed."""
+"""Writes the router case suite, small random CMOS cells of growing density, into tests/cases.
+Each case's stick and netlist are written from the same symbolic case, never from a layout."""
 
 import argparse
 import random
@@ -10,11 +8,12 @@ import sys
 from pathlib import Path
 
 SEED = 130
+COUNT = 20
 NMOS = ("nfet_01v8", 0.42)
 PMOS = ("pfet_01v8_hvt", 0.42)
 
-# gate templates: inputs, n strip and p strip with {y} for the output, {m} for an inner node,
-# and {a} {b} {c} for the inputs in column order
+# gate kinds: input count, n strip, p strip
+# {y} is the output and {m} the inner node. Devices n<k> and p<k> take input k.
 TEMPLATES = {
     "inv": (1, "{y} [n0] VGND", "{y} [p0] VPWR"),
     "nand2": (2, "{y} [n0] {m} [n1] VGND", "VPWR [p0] {y} [p1] VPWR"),
@@ -42,12 +41,13 @@ def random_case(name, count, rng):
         chosen = rng.sample(pool, arity) if len(pool) >= arity else [pool[0]] * arity
         gates.append((kind, chosen, f"y{k}", f"m{k}"))
         made.append(f"y{k}")
+
+    # ports and inner nets
     used = {net for _, chosen, _, _ in gates for net in chosen}
     outputs = [g[2] for g in gates if g[2] not in used] or [gates[-1][2]]
     inner = [g[2] for g in gates if g[2] not in outputs]
     inner += [g[3] for g in gates if TEMPLATES[g[0]][0] > 1]
     inputs = [net for net in inputs if net in used]
-    # an output that is also a pin keeps its name; inner nets become lower case
     return Case(name, gates, inputs, outputs, inner)
 
 
@@ -60,9 +60,14 @@ def detour_case():
     return Case("li1_detour", gates, ["I0", "I1"], ["y0", "y1"], ["m0", "m1"])
 
 
-def stick_text(case):
-    lines = ['#include "stick.hpp"', "", "using namespace windo;", "", "namespace {", ""]
-    lines.append(f"Stick build() {{")
+def written_by(case, seed, count):
+    return f"{case.name}, a router case written by tests/write_cases.py --seed {seed} --count {count}"
+
+
+def stick_text(case, seed=SEED, count=COUNT):
+    lines = [f"// {written_by(case, seed, count)}", "", '#include "stick.hpp"', "", "using namespace windo;", "",
+             "namespace {", ""]
+    lines.append("Stick build() {")
     lines.append(f'    StickBuilder s("{case.name}");')
     quoted = lambda names: ", ".join(f'"{n}"' for n in names)
     lines.append(f"    s.inputs({{{quoted(case.inputs)}}});")
@@ -74,11 +79,11 @@ def stick_text(case):
         arity, n_order, p_order = TEMPLATES[kind]
         for k in range(arity):
             lines.append(
-                f'    s.column("g{index}c{k}").nmos("g{index}n{k}", "{chosen[k]}", {NMOS[1]})'
-                f'.pmos("g{index}p{k}", "{chosen[k]}", {PMOS[1]});')
-        rename = lambda order, side: order.replace("[n", f"[g{index}n").replace("[p", f"[g{index}p")
-        n_parts.append(rename(n_order, "n").format(y=y, m=m))
-        p_parts.append(rename(p_order, "p").format(y=y, m=m))
+                f'    s.column("gate{index}_input{k}").nmos("XG{index}N{k}", "{chosen[k]}", {NMOS[1]})'
+                f'.pmos("XG{index}P{k}", "{chosen[k]}", {PMOS[1]});')
+        rename = lambda order: order.replace("[n", f"[XG{index}N").replace("[p", f"[XG{index}P")
+        n_parts.append(rename(n_order).format(y=y, m=m))
+        p_parts.append(rename(p_order).format(y=y, m=m))
     lines.append(f'    s.strip(Side::n, "{" | ".join(n_parts)}");')
     lines.append(f'    s.strip(Side::p, "{" | ".join(p_parts)}");')
     lines.append("    return s.stick();")
@@ -90,13 +95,15 @@ def stick_text(case):
     return "\n".join(lines) + "\n"
 
 
-def netlist_text(case):
+def device(name, drain, gate, source, body, model):
+    return f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model[0]} w={model[1]} l=0.15"
+
+
+def netlist_text(case, seed=SEED, count=COUNT):
     ports = case.inputs + ["VGND", "VNB", "VPB", "VPWR"] + case.outputs
-    lines = [f"* {case.name}, a router case written by tests/write_cases.py", ""]
+    lines = [f"* {written_by(case, seed, count)}", ""]
     lines.append(f".SUBCKT {case.name} {' '.join(ports)}")
     for index, (kind, chosen, y, m) in enumerate(case.gates):
-        device = lambda name, d, g, s, body, model: (
-            f"X{name} {d} {g} {s} {body} sky130_fd_pr__{model[0]} w={model[1]} l=0.15")
         if kind == "inv":
             lines.append(device(f"G{index}N0", y, chosen[0], "VGND", "VNB", NMOS))
             lines.append(device(f"G{index}P0", y, chosen[0], "VPWR", "VPB", PMOS))
@@ -114,7 +121,7 @@ def netlist_text(case):
     return "\n".join(lines) + "\n"
 
 
-def suite(seed=SEED, count=20):
+def suite(seed=SEED, count=COUNT):
     rng = random.Random(seed)
     cases = [detour_case()]
     seen = {str(cases[0].gates)}
@@ -134,13 +141,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "cases"))
     parser.add_argument("--seed", type=int, default=SEED)
-    parser.add_argument("--count", type=int, default=20)
+    parser.add_argument("--count", type=int, default=COUNT)
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for case in suite(args.seed, args.count):
-        (out / f"{case.name}.cpp").write_text(stick_text(case))
-        (out / f"{case.name}.cdl").write_text(netlist_text(case))
+        (out / f"{case.name}.cpp").write_text(stick_text(case, args.seed, args.count))
+        (out / f"{case.name}.cdl").write_text(netlist_text(case, args.seed, args.count))
     return 0
 
 

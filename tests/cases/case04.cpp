@@ -1,3 +1,5 @@
+// case04, a router case written by tests/write_cases.py --seed 130 --count 20
+
 #include "stick.hpp"
 
 using namespace windo;
@@ -9,12 +11,12 @@ Stick build() {
     s.inputs({"I0", "I1"});
     s.outputs({"y0", "y1"});
     s.nets({"m0", "m1"});
-    s.column("g0c0").nmos("g0n0", "I0", 0.42).pmos("g0p0", "I0", 0.42);
-    s.column("g0c1").nmos("g0n1", "I1", 0.42).pmos("g0p1", "I1", 0.42);
-    s.column("g1c0").nmos("g1n0", "I0", 0.42).pmos("g1p0", "I0", 0.42);
-    s.column("g1c1").nmos("g1n1", "I1", 0.42).pmos("g1p1", "I1", 0.42);
-    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] m1 [g1n1] VGND");
-    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | VPWR [g1p0] y1 [g1p1] VPWR");
+    s.column("gate0_input0").nmos("XG0N0", "I0", 0.42).pmos("XG0P0", "I0", 0.42);
+    s.column("gate0_input1").nmos("XG0N1", "I1", 0.42).pmos("XG0P1", "I1", 0.42);
+    s.column("gate1_input0").nmos("XG1N0", "I0", 0.42).pmos("XG1P0", "I0", 0.42);
+    s.column("gate1_input1").nmos("XG1N1", "I1", 0.42).pmos("XG1P1", "I1", 0.42);
+    s.strip(Side::n, "y0 [XG0N0] m0 [XG0N1] VGND | y1 [XG1N0] m1 [XG1N1] VGND");
+    s.strip(Side::p, "VPWR [XG0P0] y0 [XG0P1] VPWR | VPWR [XG1P0] y1 [XG1P1] VPWR");
     return s.stick();
 }
 

@@ -1,4 +1,4 @@
-* case05, a router case written by tests/write_cases.py
+* case05, a router case written by tests/write_cases.py --seed 130 --count 20
 
 .SUBCKT case05 I0 I1 VGND VNB VPB VPWR y0 y1
 XG0N0 y0 I0 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,3 +1,5 @@
+// case06, a router case written by tests/write_cases.py --seed 130 --count 20
+
 #include "stick.hpp"
 
 using namespace windo;
@@ -9,14 +11,14 @@ Stick build() {
     s.inputs({"I0", "I1"});
     s.outputs({"y1", "y2"});
     s.nets({"y0", "m0", "m1", "m2"});
-    s.column("g0c0").nmos("g0n0", "I1", 0.42).pmos("g0p0", "I1", 0.42);
-    s.column("g0c1").nmos("g0n1", "I0", 0.42).pmos("g0p1", "I0", 0.42);
-    s.column("g1c0").nmos("g1n0", "I1", 0.42).pmos("g1p0", "I1", 0.42);
-    s.column("g1c1").nmos("g1n1", "y0", 0.42).pmos("g1p1", "y0", 0.42);
-    s.column("g2c0").nmos("g2n0", "I0", 0.42).pmos("g2p0", "I0", 0.42);
-    s.column("g2c1").nmos("g2n1", "y0", 0.42).pmos("g2p1", "y0", 0.42);
-    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] m1 [g1n1] VGND | y2 [g2n0] m2 [g2n1] VGND");
-    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | VPWR [g1p0] y1 [g1p1] VPWR | VPWR [g2p0] y2 [g2p1] VPWR");
+    s.column("gate0_input0").nmos("XG0N0", "I1", 0.42).pmos("XG0P0", "I1", 0.42);
+    s.column("gate0_input1").nmos("XG0N1", "I0", 0.42).pmos("XG0P1", "I0", 0.42);
+    s.column("gate1_input0").nmos("XG1N0", "I1", 0.42).pmos("XG1P0", "I1", 0.42);
+    s.column("gate1_input1").nmos("XG1N1", "y0", 0.42).pmos("XG1P1", "y0", 0.42);
+    s.column("gate2_input0").nmos("XG2N0", "I0", 0.42).pmos("XG2P0", "I0", 0.42);
+    s.column("gate2_input1").nmos("XG2N1", "y0", 0.42).pmos("XG2P1", "y0", 0.42);
+    s.strip(Side::n, "y0 [XG0N0] m0 [XG0N1] VGND | y1 [XG1N0] m1 [XG1N1] VGND | y2 [XG2N0] m2 [XG2N1] VGND");
+    s.strip(Side::p, "VPWR [XG0P0] y0 [XG0P1] VPWR | VPWR [XG1P0] y1 [XG1P1] VPWR | VPWR [XG2P0] y2 [XG2P1] VPWR");
     return s.stick();
 }
 

@@ -1,4 +1,4 @@
-* case07, a router case written by tests/write_cases.py
+* case07, a router case written by tests/write_cases.py --seed 130 --count 20
 
 .SUBCKT case07 I0 I1 VGND VNB VPB VPWR y1 y2
 XG0N0 y0 I0 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

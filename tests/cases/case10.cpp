@@ -1,3 +1,5 @@
+// case10, a router case written by tests/write_cases.py --seed 130 --count 20
+
 #include "stick.hpp"
 
 using namespace windo;
@@ -9,14 +11,14 @@ Stick build() {
     s.inputs({"I1", "I2"});
     s.outputs({"y1", "y2", "y3"});
     s.nets({"y0", "m0", "m2"});
-    s.column("g0c0").nmos("g0n0", "I1", 0.42).pmos("g0p0", "I1", 0.42);
-    s.column("g0c1").nmos("g0n1", "I2", 0.42).pmos("g0p1", "I2", 0.42);
-    s.column("g1c0").nmos("g1n0", "y0", 0.42).pmos("g1p0", "y0", 0.42);
-    s.column("g2c0").nmos("g2n0", "y0", 0.42).pmos("g2p0", "y0", 0.42);
-    s.column("g2c1").nmos("g2n1", "I1", 0.42).pmos("g2p1", "I1", 0.42);
-    s.column("g3c0").nmos("g3n0", "I1", 0.42).pmos("g3p0", "I1", 0.42);
-    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] VGND | y2 [g2n0] m2 [g2n1] VGND | y3 [g3n0] VGND");
-    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | y1 [g1p0] VPWR | VPWR [g2p0] y2 [g2p1] VPWR | y3 [g3p0] VPWR");
+    s.column("gate0_input0").nmos("XG0N0", "I1", 0.42).pmos("XG0P0", "I1", 0.42);
+    s.column("gate0_input1").nmos("XG0N1", "I2", 0.42).pmos("XG0P1", "I2", 0.42);
+    s.column("gate1_input0").nmos("XG1N0", "y0", 0.42).pmos("XG1P0", "y0", 0.42);
+    s.column("gate2_input0").nmos("XG2N0", "y0", 0.42).pmos("XG2P0", "y0", 0.42);
+    s.column("gate2_input1").nmos("XG2N1", "I1", 0.42).pmos("XG2P1", "I1", 0.42);
+    s.column("gate3_input0").nmos("XG3N0", "I1", 0.42).pmos("XG3P0", "I1", 0.42);
+    s.strip(Side::n, "y0 [XG0N0] m0 [XG0N1] VGND | y1 [XG1N0] VGND | y2 [XG2N0] m2 [XG2N1] VGND | y3 [XG3N0] VGND");
+    s.strip(Side::p, "VPWR [XG0P0] y0 [XG0P1] VPWR | y1 [XG1P0] VPWR | VPWR [XG2P0] y2 [XG2P1] VPWR | y3 [XG3P0] VPWR");
     return s.stick();
 }
 

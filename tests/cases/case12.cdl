@@ -1,4 +1,4 @@
-* case12, a router case written by tests/write_cases.py
+* case12, a router case written by tests/write_cases.py --seed 130 --count 20
 
 .SUBCKT case12 I0 I1 I2 VGND VNB VPB VPWR y2 y3 y4
 XG0N0 y0 I1 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

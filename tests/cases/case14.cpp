@@ -1,3 +1,5 @@
+// case14, a router case written by tests/write_cases.py --seed 130 --count 20
+
 #include "stick.hpp"
 
 using namespace windo;
@@ -9,16 +11,16 @@ Stick build() {
     s.inputs({"I0", "I1", "I2"});
     s.outputs({"y0", "y4"});
     s.nets({"y1", "y2", "y3", "m0", "m3", "m4"});
-    s.column("g0c0").nmos("g0n0", "I0", 0.42).pmos("g0p0", "I0", 0.42);
-    s.column("g0c1").nmos("g0n1", "I1", 0.42).pmos("g0p1", "I1", 0.42);
-    s.column("g1c0").nmos("g1n0", "I2", 0.42).pmos("g1p0", "I2", 0.42);
-    s.column("g2c0").nmos("g2n0", "y1", 0.42).pmos("g2p0", "y1", 0.42);
-    s.column("g3c0").nmos("g3n0", "I1", 0.42).pmos("g3p0", "I1", 0.42);
-    s.column("g3c1").nmos("g3n1", "y2", 0.42).pmos("g3p1", "y2", 0.42);
-    s.column("g4c0").nmos("g4n0", "I2", 0.42).pmos("g4p0", "I2", 0.42);
-    s.column("g4c1").nmos("g4n1", "y3", 0.42).pmos("g4p1", "y3", 0.42);
-    s.strip(Side::n, "y0 [g0n0] m0 [g0n1] VGND | y1 [g1n0] VGND | y2 [g2n0] VGND | y3 [g3n0] m3 [g3n1] VGND | y4 [g4n0] m4 [g4n1] VGND");
-    s.strip(Side::p, "VPWR [g0p0] y0 [g0p1] VPWR | y1 [g1p0] VPWR | y2 [g2p0] VPWR | VPWR [g3p0] y3 [g3p1] VPWR | VPWR [g4p0] y4 [g4p1] VPWR");
+    s.column("gate0_input0").nmos("XG0N0", "I0", 0.42).pmos("XG0P0", "I0", 0.42);
+    s.column("gate0_input1").nmos("XG0N1", "I1", 0.42).pmos("XG0P1", "I1", 0.42);
+    s.column("gate1_input0").nmos("XG1N0", "I2", 0.42).pmos("XG1P0", "I2", 0.42);
+    s.column("gate2_input0").nmos("XG2N0", "y1", 0.42).pmos("XG2P0", "y1", 0.42);
+    s.column("gate3_input0").nmos("XG3N0", "I1", 0.42).pmos("XG3P0", "I1", 0.42);
+    s.column("gate3_input1").nmos("XG3N1", "y2", 0.42).pmos("XG3P1", "y2", 0.42);
+    s.column("gate4_input0").nmos("XG4N0", "I2", 0.42).pmos("XG4P0", "I2", 0.42);
+    s.column("gate4_input1").nmos("XG4N1", "y3", 0.42).pmos("XG4P1", "y3", 0.42);
+    s.strip(Side::n, "y0 [XG0N0] m0 [XG0N1] VGND | y1 [XG1N0] VGND | y2 [XG2N0] VGND | y3 [XG3N0] m3 [XG3N1] VGND | y4 [XG4N0] m4 [XG4N1] VGND");
+    s.strip(Side::p, "VPWR [XG0P0] y0 [XG0P1] VPWR | y1 [XG1P0] VPWR | y2 [XG2P0] VPWR | VPWR [XG3P0] y3 [XG3P1] VPWR | VPWR [XG4P0] y4 [XG4P1] VPWR");
     return s.stick();
 }
 

@@ -1,4 +1,4 @@
-* case18, a router case written by tests/write_cases.py
+* case18, a router case written by tests/write_cases.py --seed 130 --count 20
 
 .SUBCKT case18 I0 I2 I3 VGND VNB VPB VPWR y4 y6
 XG0N0 y0 I3 m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
