@@ -2,9 +2,9 @@
 
 #include <fstream>
 #include <iostream>
-#include <set>
 #include <sstream>
 
+#include "cell_template.hpp"
 #include "magwriter.hpp"
 #include "place.hpp"
 #include "router.hpp"
@@ -16,15 +16,10 @@ using namespace rules;
 
 namespace {
 
-bool on_track(const GridNode& node) {
-    return (node.i * kRoutePitchX - kTrackOffsetX) % kTrackPitchX == 0 &&
-           (node.j * kRoutePitchY - kTrackOffsetY) % kTrackPitchY == 0;
-}
-
 // a pin sits on the kit's li1 track grid, clear of the rails
 bool pin_site(const CellLayout& cell, const GridNode& node) {
     const int y = node.j * kRoutePitchY;
-    return on_track(node) && y >= 3 * kRoutePitchY && y <= cell.height - 3 * kRoutePitchY;
+    return on_track(node.i * kRoutePitchX, y) && y >= 3 * kRoutePitchY && y <= cell.height - 3 * kRoutePitchY;
 }
 
 }  // namespace
@@ -90,17 +85,8 @@ CellLayout generate(const Stick& stick, std::vector<std::string>& log, const Rou
                     site = &step.node;
         if (!site)
             throw RouteError("router: port " + cell.nets[n] + " has no pin on the track grid", {cell.nets[n]});
-        Label label;
-        label.layer = Layer::locali;
-        label.rect = Rect::centred(site->i * kRoutePitchX, site->j * kRoutePitchY, kLiWidth, kLiWidth);
-        label.text = cell.nets[n];
-        for (const auto& port : cell.ports)
-            if (port.net == int(n)) {
-                label.port_index = port.index;
-                label.port_class = port.klass;
-                label.port_use = port.use;
-            }
-        cell.labels.push_back(label);
+        const Rect pin = Rect::centred(site->i * kRoutePitchX, site->j * kRoutePitchY, kLiWidth, kLiWidth);
+        cell.labels.push_back(port_label(cell, cell.nets[n], Layer::locali, pin));
     }
     return cell;
 }

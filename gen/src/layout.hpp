@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "geometry.hpp"
+#include "rules.hpp"
 
 namespace windo {
 
@@ -60,8 +61,13 @@ struct CellLayout {
                 return int(k);
         return -1;
     }
-    int columns_x() const;   // router grid columns 1 .. columns_x()
-    int rows_y() const;      // router grid rows 1 .. rows_y()
+    int columns_x() const { return width / rules::kRoutePitchX - 1; }   // router grid columns 1 .. columns_x()
+    int rows_y() const { return height / rules::kRoutePitchY - 1; }      // router grid rows 1 .. rows_y()
 };
+
+// a point on the kit's li1 track grid, where pins sit
+inline bool on_track(int x, int y) {
+    return (x - rules::kTrackOffsetX) % rules::kTrackPitchX == 0 && (y - rules::kTrackOffsetY) % rules::kTrackPitchY == 0;
+}
 
 }  // namespace windo

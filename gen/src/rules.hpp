@@ -1,5 +1,7 @@
 #pragma once
 
+#include <array>
+
 // Every length is in nanometres. Each constant carries the name of the rule in the
 // kit's DRC deck that it serves, or says that it is a template value.
 
@@ -36,6 +38,16 @@ constexpr int kPDiffTop = 2485;
 constexpr int kNContactY = 425;          // leaves li1 row 850 free over the n strip
 constexpr int kPContactY = 2295;
 constexpr int kEdgeNode = 460;           // first node from a cell side, difftap.3 across the abutment
+
+// Poly contact rows, in the order the contact search tries them. They are router rows 5 to 11,
+// the band between the narrowest n and p devices, and the search drops a row that is too near a
+// wider one. An n gate starts below the centre row (1360) and a p gate at or above it, and a gate
+// with both legs starts as an n gate. Rows 850 and 1870 come late because they are the li1 rows
+// that kNContactY and kPContactY leave free along the strips. Every released cell depends on
+// this order, so changing it moves their contacts.
+constexpr std::array<int, 7> kContactRowsN = {1190, 1020, 1530, 1360, 1700, 850, 1870};
+constexpr std::array<int, 7> kContactRowsP = {1530, 1360, 1190, 1020, 1700, 850, 1870};
+constexpr std::array<int, 7> kContactRowsNP = {1190, 1020, 1360, 1530, 850, 1700, 1870};
 
 // diffusion
 constexpr int kDiffSpacing = 270;        // difftap.3

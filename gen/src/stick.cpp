@@ -1,6 +1,8 @@
 #include "stick.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <sstream>
 
 #include "rules.hpp"
 
@@ -32,6 +34,151 @@ Device make_device(const Where& where, const std::string& name, const std::strin
     device.where = where;
     return device;
 }
+
+std::vector<std::string> split_words(const std::string& text) {
+    std::istringstream stream(text);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
+}
+
+// the column of a device, which must stand on the strip's side
+int find_device(const Stick& stick, const std::string& name, Side side, const Where& where) {
+    for (std::size_t c = 0; c < stick.columns.size(); ++c) {
+        const auto& column = stick.columns[c];
+        for (Side s : {Side::n, Side::p}) {
+            const auto& device = s == Side::n ? column.n : column.p;
+            if (device && device->name == name) {
+                if (s != side)
+                    throw StickError(where, "device " + name + " is an " + (s == Side::n ? "nmos" : "pmos") +
+                                                " but stands in the " + side_name(side) + " strip");
+                return int(c);
+            }
+        }
+    }
+    throw StickError(where, "the " + std::string(side_name(side)) + " strip names a missing device " + name);
+}
+
+class StripReader {
+public:
+    StripReader(const Stick& stick, const std::set<std::string>& nets) : stick_(stick), nets_(nets) {}
+
+    Strips run() {
+        for (const auto& strip : stick_.strips)
+            read(strip);
+        check_every_device_placed();
+        return std::move(out_);
+    }
+
+private:
+    const Stick& stick_;
+    const std::set<std::string>& nets_;
+    Strips out_;
+    int segment_count_ = 0;
+
+    void read(const Strip& strip) {
+        const auto words = split_words(strip.order);
+        if (words.empty())
+            throw StickError(strip.where, std::string("the ") + side_name(strip.side) + " strip is empty");
+
+        std::vector<std::vector<std::string>> segments(1);
+        for (const auto& word : words) {
+            if (word == "|")
+                segments.emplace_back();
+            else
+                segments.back().push_back(word);
+        }
+
+        int previous_column = -1;
+        int last_column = -1;
+        for (const auto& segment : segments) {
+            ++segment_count_;
+            if (segment.empty())
+                throw StickError(strip.where, std::string("the ") + side_name(strip.side) + " strip has an empty segment");
+
+            // nets and devices alternate, starting and ending with a net
+            std::vector<std::string> nets;
+            std::vector<int> columns;
+            for (std::size_t k = 0; k < segment.size(); ++k) {
+                const auto& word = segment[k];
+                const bool is_device = word.size() > 2 && word.front() == '[' && word.back() == ']';
+                if ((k % 2 == 1) != is_device) {
+                    if (is_device)
+                        throw StickError(strip.where, "device " + word + " has no net on its left");
+                    throw StickError(strip.where, "nets " + segment[k - 1] + " and " + word + " have no device between them");
+                }
+                if (is_device) {
+                    const std::string name = word.substr(1, word.size() - 2);
+                    const int column = find_device(stick_, name, strip.side, strip.where);
+                    for (const auto& placed : out_.devices)
+                        if (placed.device->name == name)
+                            throw StickError(strip.where, "device " + name + " stands twice in the strips");
+                    if (column <= previous_column)
+                        throw StickError(strip.where, "device " + name + " stands out of column order");
+                    previous_column = column;
+                    columns.push_back(column);
+                    const auto& owner = stick_.columns[column];
+                    out_.devices.push_back(PlacedDevice{strip.side, column, strip.side == Side::n ? &*owner.n : &*owner.p});
+                } else {
+                    if (!nets_.count(word))
+                        throw StickError(strip.where, "unknown net " + word + " in the " + side_name(strip.side) + " strip");
+                    nets.push_back(word);
+                }
+            }
+            if (columns.empty())
+                throw StickError(strip.where, "segment starting at " + nets.front() + " has no device");
+            if (segment.size() % 2 == 0)
+                throw StickError(strip.where, "segment ending at " + segment.back() + " must end with a net");
+
+            // width steps and breaks, for column placement
+            const int first_device = int(out_.devices.size() - columns.size());
+            for (std::size_t m = 1; m < columns.size(); ++m) {
+                const Device* left = out_.devices[first_device + m - 1].device;
+                const Device* right = out_.devices[first_device + m].device;
+                if (left->width != right->width && columns[m] == columns[m - 1] + 1)
+                    out_.width_steps.push_back(WidthStep{columns[m - 1], left, right});
+            }
+            if (last_column >= 0)
+                out_.breaks.push_back({last_column, columns.front()});
+            last_column = columns.back();
+
+            // one region per net, as wide as the wider device beside it
+            for (std::size_t m = 0; m < nets.size(); ++m) {
+                Region region;
+                region.side = strip.side;
+                region.net = nets[m];
+                region.where = strip.where;
+                region.first = m == 0 ? 2 * columns[0] : 2 * columns[m - 1] + 1;
+                region.last = m == nets.size() - 1 ? 2 * columns.back() + 1 : 2 * columns[m];
+                region.segment_start = m == 0;
+                region.segment_end = m == nets.size() - 1;
+                region.segment = segment_count_;
+                int width = 0;
+                if (m > 0)
+                    width = std::max(width, out_.devices[first_device + m - 1].device->width);
+                if (m < columns.size())
+                    width = std::max(width, out_.devices[first_device + m].device->width);
+                region.width = width;
+                out_.regions.push_back(region);
+            }
+        }
+    }
+
+    void check_every_device_placed() const {
+        for (const auto& column : stick_.columns)
+            for (const auto* device : {column.n ? &*column.n : nullptr, column.p ? &*column.p : nullptr}) {
+                if (!device)
+                    continue;
+                bool found = false;
+                for (const auto& placed : out_.devices)
+                    found = found || placed.device == device;
+                if (!found)
+                    throw StickError(device->where, "device " + device->name + " stands in no strip");
+            }
+    }
+};
 
 }  // namespace
 
@@ -116,11 +263,36 @@ ColumnBuilder StickBuilder::column(const std::string& name, int line) {
 StickBuilder& StickBuilder::strip(Side side, const std::string& order, int line) {
     for (const auto& strip : stick_.strips)
         if (strip.side == side)
-            throw StickError(at(line), std::string("the ") + (side == Side::n ? "n" : "p") +
-                                           " strip is given twice");
+            throw StickError(at(line), std::string("the ") + side_name(side) + " strip is given twice");
     stick_.strips.push_back(Strip{side, order, at(line)});
     return *this;
 }
+
+std::set<std::string> check_nets(const Stick& stick) {
+    if (stick.columns.empty())
+        throw StickError(stick.where, "the stick has no columns");
+    std::set<std::string> seen;
+    auto add = [&](const std::string& name) {
+        if (!seen.insert(name).second)
+            throw StickError(stick.where, "net " + name + " is named twice");
+    };
+    for (const auto& name : stick.inputs)
+        add(name);
+    for (const auto& name : stick.outputs)
+        add(name);
+    for (const auto& name : stick.inner)
+        add(name);
+    for (const char* rail : {"VGND", "VPWR", "VNB", "VPB"})
+        if (seen.count(rail))
+            throw StickError(stick.where, std::string(rail) + " is a supply and is not listed");
+    seen.insert("VGND");
+    seen.insert("VPWR");
+    if (stick.strips.empty())
+        throw StickError(stick.where, "the stick has no strips");
+    return seen;
+}
+
+Strips read_strips(const Stick& stick, const std::set<std::string>& nets) { return StripReader(stick, nets).run(); }
 
 std::map<std::string, StickMaker>& stick_registry() {
     static std::map<std::string, StickMaker> registry;

@@ -3,8 +3,10 @@
 #include <functional>
 #include <map>
 #include <optional>
+#include <set>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace windo {
@@ -23,6 +25,8 @@ public:
 };
 
 enum class Side { n, p };
+
+inline const char* side_name(Side side) { return side == Side::n ? "n" : "p"; }
 
 struct Device {
     std::string name;
@@ -95,6 +99,48 @@ private:
 };
 
 int to_nm(double um, const Where& where, const std::string& what);
+
+// Checks the stick's net lists and returns every net a strip or gate may name, rails included.
+std::set<std::string> check_nets(const Stick& stick);
+
+// One net's stretch of a strip. A column has two slots, 2c on its left node and 2c + 1 on its
+// right node.
+struct Region {
+    Side side = Side::n;
+    std::string net;
+    int first = 0;      // slot of its first node
+    int last = 0;
+    int width = 0;
+    bool segment_start = false;
+    bool segment_end = false;
+    int segment = 0;
+    std::vector<int> contacts;   // slots that get a licon, chosen by placement
+    Where where;
+};
+
+struct PlacedDevice {
+    Side side;
+    int column;
+    const Device* device;
+};
+
+// neighbouring devices of different width that share a node
+struct WidthStep {
+    int left_column;
+    const Device* left;
+    const Device* right;
+};
+
+struct Strips {
+    std::vector<Region> regions;
+    std::vector<PlacedDevice> devices;
+    std::vector<WidthStep> width_steps;
+    std::vector<std::pair<int, int>> breaks;   // last column of a segment, first column of the next
+};
+
+// Reads both strips against the columns. Every device must stand in exactly one strip, in
+// column order, between two known nets.
+Strips read_strips(const Stick& stick, const std::set<std::string>& nets);
 
 // registry of the sticks linked into the generator
 using StickMaker = std::function<Stick()>;

@@ -21,6 +21,17 @@ void expect_error(const Stick& stick, int line, const std::string& words) {
     }
 }
 
+// two nfets whose strip is left to the test
+StickBuilder two_nfets(double second_width) {
+    StickBuilder s("test_two");
+    s.inputs({"A", "B"});
+    s.outputs({"Y"});
+    s.nets({"m"});
+    s.column("a").nmos("mna", "A", 0.42);
+    s.column("b").nmos("mnb", "B", second_width);
+    return s;
+}
+
 StickBuilder inverter() {
     StickBuilder s("test_inv");
     s.inputs({"A"});
@@ -104,23 +115,11 @@ BOOST_AUTO_TEST_CASE(device_left_out_names_its_line) {
 
 // poly.7 of the wider device would reach the narrower one's poly, so the node is stretched by a site
 BOOST_AUTO_TEST_CASE(width_step_between_neighbours_adds_a_site) {
-    StickBuilder s("test_step");
-    s.inputs({"A", "B"});
-    s.outputs({"Y"});
-    s.nets({"m"});
-    s.column("a").nmos("mna", "A", 0.42);
-    s.column("b").nmos("mnb", "B", 0.42);
-    s.strip(Side::n, "Y [mna] m [mnb] VGND");
-    BOOST_CHECK_EQUAL(place(s.stick()).width, 1840);
-
-    StickBuilder t("test_step");
-    t.inputs({"A", "B"});
-    t.outputs({"Y"});
-    t.nets({"m"});
-    t.column("a").nmos("mna", "A", 0.42);
-    t.column("b").nmos("mnb", "B", 0.65);
-    t.strip(Side::n, "Y [mna] m [mnb] VGND");
-    BOOST_CHECK_EQUAL(place(t.stick()).width, 2300);
+    for (const auto& [width, cell_width] : {std::pair<double, int>{0.42, 1840}, {0.65, 2300}}) {
+        auto s = two_nfets(width);
+        s.strip(Side::n, "Y [mna] m [mnb] VGND");
+        BOOST_CHECK_EQUAL(place(s.stick()).width, cell_width);
+    }
 }
 
 // two segments of one strip keep difftap.3 between their end contacts
@@ -167,4 +166,61 @@ BOOST_AUTO_TEST_CASE(device_wider_than_the_row_names_its_line) {
     expect_error(n_wide, line, "mn is wider than the row allows");
     const Stick p_wide = wide(0.73, 1.005, line);
     expect_error(p_wide, line + 3, "mp is wider than the row allows");
+}
+
+BOOST_AUTO_TEST_CASE(devices_out_of_column_order_name_their_line) {
+    auto s = two_nfets(0.42);
+    const int line = __LINE__ + 1;
+    s.strip(Side::n, "Y [mnb] m [mna] VGND");
+    expect_error(s.stick(), line, "mna stands out of column order");
+}
+
+BOOST_AUTO_TEST_CASE(garbled_segments_name_their_line) {
+    const std::vector<std::pair<std::string, std::string>> garbled = {
+        {"Y VGND [mn]", "nets Y and VGND have no device between them"},
+        {"[mn] VGND", "device [mn] has no net on its left"},
+        {"Y [mn]", "must end with a net"},
+        {"Y [mn] VGND | Y [mn] VGND", "mn stands twice"},
+    };
+    for (const auto& [order, words] : garbled) {
+        auto s = inverter();
+        s.strip(Side::p, "Y [mp] VPWR");
+        const int line = __LINE__ + 1;
+        s.strip(Side::n, order);
+        expect_error(s.stick(), line, words);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(supply_listed_as_a_net_fails) {
+    StickBuilder s("test_supply");
+    s.inputs({"A"});
+    s.outputs({"VGND"});
+    s.column("a").nmos("mn", "A", 0.42);
+    s.strip(Side::n, "VGND [mn] VGND");
+    BOOST_CHECK_THROW(check_nets(s.stick()), StickError);
+}
+
+// regions, width steps and breaks as read from one strip
+BOOST_AUTO_TEST_CASE(strip_regions_steps_and_breaks) {
+    StickBuilder s("test_regions");
+    s.inputs({"A", "B", "C"});
+    s.outputs({"Y", "Z"});
+    s.nets({"m"});
+    s.column("a").nmos("mna", "A", 0.42);
+    s.column("b").nmos("mnb", "B", 0.65);
+    s.column("c").nmos("mnc", "C", 0.42);
+    s.strip(Side::n, "Y [mna] m [mnb] VGND | Z [mnc] VGND");
+    const Strips strips = read_strips(s.stick(), check_nets(s.stick()));
+    BOOST_REQUIRE_EQUAL(strips.regions.size(), 5u);
+    const Region& m = strips.regions[1];
+    BOOST_CHECK_EQUAL(m.net, "m");
+    BOOST_CHECK_EQUAL(m.first, 1);
+    BOOST_CHECK_EQUAL(m.last, 2);
+    BOOST_CHECK_EQUAL(m.width, 650);
+    BOOST_CHECK(strips.regions[0].segment_start && !strips.regions[0].segment_end);
+    BOOST_CHECK_EQUAL(strips.regions[3].segment, strips.regions[0].segment + 1);
+    BOOST_REQUIRE_EQUAL(strips.width_steps.size(), 1u);
+    BOOST_CHECK_EQUAL(strips.width_steps[0].left_column, 0);
+    BOOST_REQUIRE_EQUAL(strips.breaks.size(), 1u);
+    BOOST_CHECK(strips.breaks[0] == std::make_pair(1, 2));
 }
