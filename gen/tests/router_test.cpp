@@ -3,8 +3,11 @@
 
 #include <algorithm>
 
+#include "clearance.hpp"
+#include "route_graph.hpp"
 #include "router.hpp"
 #include "rules.hpp"
+#include "walls.hpp"
 
 using namespace windo;
 using namespace windo::rules;
@@ -132,4 +135,93 @@ BOOST_AUTO_TEST_CASE(wires_keep_spacing_to_other_nets) {
     for (const auto& shape : result.shapes)
         if (shape.layer == Layer::locali)
             BOOST_CHECK(!within(shape.rect, wall, kLiSpacing));
+}
+
+// li1 of another net in a ring at exactly the spacing, and its met1 over the whole grid, leave "a" no way out
+BOOST_AUTO_TEST_CASE(walled_terminal_names_its_net) {
+    RouteProblem problem = grid(7, 7);
+    problem.nets = {"a", "wall"};
+    for (const Rect& wall : ring(node_box(2, 4, kLiWidth), kLiSpacing, kLiWidth))
+        problem.fixed.push_back(Shape{Layer::locali, wall, 1});
+    problem.fixed.push_back(Shape{Layer::metal1, Rect{0, 0, problem.width, problem.height}, 1});
+    problem.terminals = {{at({GridNode{2, 4}}, "inside"), at({GridNode{6, 4}}, "outside")}, {}};
+    try {
+        route(problem);
+        BOOST_FAIL("a walled terminal was reached");
+    } catch (const RouteError& error) {
+        const std::string text = error.what();
+        BOOST_TEST_INFO(text);
+        BOOST_CHECK(text.find("no path for a") != std::string::npos);
+        BOOST_REQUIRE_EQUAL(error.nets().size(), 1u);
+        BOOST_CHECK_EQUAL(error.nets().front(), "a");
+    }
+}
+
+// spacing is met at exactly the rule and broken 5 nm inside it
+BOOST_AUTO_TEST_CASE(clash_at_the_spacing) {
+    const Rect a{0, 0, 170, 170};
+    auto beside = [&](int gap) { return Rect{170 + gap, 0, 340 + gap, 170}; };
+    for (Layer layer : {Layer::locali, Layer::metal1, Layer::metal2}) {
+        const int rule = spacing(layer);
+        BOOST_CHECK(!clash(Shape{layer, a, 0}, Shape{layer, beside(rule), 1}));
+        BOOST_CHECK(clash(Shape{layer, a, 0}, Shape{layer, beside(rule - 5), 1}));
+        // one net: touching pieces merge, separate ones keep the spacing
+        BOOST_CHECK(!clash(Shape{layer, a, 0}, Shape{layer, beside(0), 0}));
+        BOOST_CHECK(clash(Shape{layer, a, 0}, Shape{layer, beside(rule - 5), 0}));
+        BOOST_CHECK(!clash(Shape{layer, a, 0}, Shape{layer, beside(rule), 0}));
+    }
+    BOOST_CHECK_EQUAL(spacing(Layer::locali), kLiSpacing);
+    BOOST_CHECK_EQUAL(spacing(Layer::poly), 0);
+}
+
+BOOST_AUTO_TEST_CASE(cuts_and_contacts) {
+    const Rect cut = Rect::centred(0, 0, kMcon, kMcon);
+    // one cut drawn twice by its own net is one cut
+    BOOST_CHECK(!clash(Shape{Layer::viali, cut, 0}, Shape{Layer::viali, cut, 0}));
+    BOOST_CHECK(clash(Shape{Layer::viali, cut, 0}, Shape{Layer::viali, cut, 1}));
+    const Rect next = Rect::centred(kMcon + kMconSpacing - 5, 0, kMcon, kMcon);
+    BOOST_CHECK(clash(Shape{Layer::viali, cut, 0}, Shape{Layer::viali, next, 0}));
+    const Rect apart = Rect::centred(kMcon + kMconSpacing, 0, kMcon, kMcon);
+    BOOST_CHECK(!clash(Shape{Layer::viali, cut, 0}, Shape{Layer::viali, apart, 0}));
+    // contacts are never stacked, whatever their nets
+    BOOST_CHECK(clash(Shape{Layer::viali, cut, 0}, Shape{Layer::polycont, cut, 0}));
+    BOOST_CHECK(!clash(Shape{Layer::viali, cut, 0}, Shape{Layer::locali, cut, 1}));
+}
+
+BOOST_AUTO_TEST_CASE(near_reaches_one_step_past_the_spacing) {
+    const Rect a{0, 0, 170, 170};
+    const int reach = kLiSpacing + kRoutePitchX;
+    BOOST_CHECK(near(Shape{Layer::locali, a, 0}, Shape{Layer::locali, Rect{170 + reach - 5, 0, 340 + reach, 170}, 1}));
+    BOOST_CHECK(!near(Shape{Layer::locali, a, 0}, Shape{Layer::locali, Rect{170 + reach, 0, 340 + reach, 170}, 1}));
+    BOOST_CHECK(!near(Shape{Layer::locali, a, 0}, Shape{Layer::locali, Rect{200, 0, 370, 170}, 0}));
+}
+
+// every vertex maps back to its layer and node, and edges of one place share a geometry
+BOOST_AUTO_TEST_CASE(graph_vertices_and_geometries) {
+    const RouteGraph graph(3, 2);
+    for (int layer = li; layer < route_layers; ++layer)
+        for (int i = 1; i <= 3; ++i)
+            for (int j = 1; j <= 2; ++j)
+                for (int run = 0; run < (layer == li ? 1 : kStates); ++run) {
+                    const RouteStep s = graph.step(graph.vertex(layer, i, j, run));
+                    BOOST_CHECK_EQUAL(s.layer, layer);
+                    BOOST_CHECK(s.node == (GridNode{i, j}));
+                }
+    // per layer 4 wires along the rows and 3 across, and two vias per node
+    BOOST_CHECK_EQUAL(graph.geo_edges.size(), std::size_t(3 * (3 + 4) + 2 * 6));
+    for (const auto& edges : graph.geo_edges)
+        for (int e : edges)
+            BOOST_CHECK(edge_shapes(graph, e, 0).front().rect == edge_shapes(graph, edges.front(), 0).front().rect);
+}
+
+// a gap one pixel under the spacing is a notch, and the spacing itself is none
+BOOST_AUTO_TEST_CASE(notch_at_the_spacing) {
+    const Rect window{-1000, -1000, 1500, 1000};
+    for (int gap : {kLiSpacing - 5, kLiSpacing}) {
+        const std::vector<Rect> material = {Rect{0, 0, 200, 500}, Rect{200 + gap, 0, 400 + gap, 500},
+                                            Rect{0, 500, 400 + gap, 700}};
+        BOOST_TEST_INFO("gap " << gap);
+        BOOST_CHECK_EQUAL(find_notch(material, window, kLiSpacing).empty(), gap == kLiSpacing);
+        BOOST_CHECK_EQUAL(notch_fill(material, window, kLiSpacing).empty(), gap == kLiSpacing);
+    }
 }
