@@ -87,14 +87,6 @@ struct Plane {
 
 Rect to_units(const Rect& r) { return Rect{unit(r.x0), unit(r.y0), unit(r.x1), unit(r.y1)}; }
 
-const char* type_name(Layer layer) {
-    switch (layer) {
-    case Layer::nmos: return "scnmos";
-    case Layer::pmoshvt: return "scpmoshvt";
-    default: return magic_name(layer);
-    }
-}
-
 }  // namespace
 
 void write_mag(const CellLayout& cell, std::ostream& out) {
@@ -161,7 +153,7 @@ void write_mag(const CellLayout& cell, std::ostream& out) {
         const auto& list = tiles[layer];
         if (list.empty())
             continue;
-        out << "<< " << type_name(layer) << " >>\n";
+        out << "<< " << magic_name(layer) << " >>\n";
         for (const auto& r : list)
             out << "rect " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1 << "\n";
     }
@@ -170,12 +162,12 @@ void write_mag(const CellLayout& cell, std::ostream& out) {
     for (const auto& label : cell.labels) {
         const Rect r = to_units(label.rect);
         if (label.port_index > 0) {
-            out << "flabel " << type_name(label.layer) << " s " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1
+            out << "flabel " << magic_name(label.layer) << " s " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1
                 << " 0 FreeSans 200 0 0 0 " << label.text << "\n";
             out << "port " << label.port_index << " nsew " << label.port_use << " " << label.port_class
                 << (label.abutment ? " abutment" : "") << "\n";
         } else {
-            out << "rlabel " << type_name(label.layer) << " s " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1
+            out << "rlabel " << magic_name(label.layer) << " s " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1
                 << " 0 " << label.text << "\n";
         }
     }
