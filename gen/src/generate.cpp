@@ -25,7 +25,10 @@ bool pin_site(const CellLayout& cell, const GridNode& node) {
 }  // namespace
 
 CellLayout generate(const Stick& stick, std::vector<std::string>& log, const RouteLimits& limits) {
-    CellLayout cell = place(stick);
+    return route_cell(place(stick), log, limits);
+}
+
+CellLayout route_cell(CellLayout cell, std::vector<std::string>& log, const RouteLimits& limits) {
     for (const auto& note : cell.notes)
         log.push_back("place: " + note);
 
@@ -92,10 +95,22 @@ CellLayout generate(const Stick& stick, std::vector<std::string>& log, const Rou
 }
 
 int write_cell(const Stick& stick, const std::string& path, std::ostream& log, const RouteLimits& limits) {
-    std::vector<std::string> lines;
-    const std::string cell = stick.cell;
+    CellLayout placed;
     try {
-        const CellLayout layout = generate(stick, lines, limits);
+        placed = place(stick);
+    } catch (const std::exception& error) {
+        log << "windo-gen: " << stick.cell << ": " << error.what() << "\n";
+        log << "windo-gen: " << path << " not written\n";
+        return 1;
+    }
+    return write_cell(placed, path, log, limits);
+}
+
+int write_cell(const CellLayout& placed, const std::string& path, std::ostream& log, const RouteLimits& limits) {
+    std::vector<std::string> lines;
+    const std::string& cell = placed.cell;
+    try {
+        const CellLayout layout = route_cell(placed, lines, limits);
         std::ostringstream text;
         write_mag(layout, text);
         for (const auto& line : lines)
