@@ -10,13 +10,17 @@ namespace windo {
 
 namespace {
 
+// a cell's stick is named from its folder on, whatever folder the checkout sits in
 std::string base_name(const char* path) {
-    std::string text(path);
-    const auto cut = text.find("sticks/");
-    if (cut != std::string::npos)
-        return text.substr(cut);
+    const std::string text(path);
     const auto slash = text.find_last_of('/');
-    return slash == std::string::npos ? text : text.substr(slash + 1);
+    const std::string name = slash == std::string::npos ? text : text.substr(slash + 1);
+    const std::string folder = "sticks/";
+    const auto start = slash == std::string::npos ? 0 : slash + 1;
+    if (start >= folder.size() && text.compare(start - folder.size(), folder.size(), folder) == 0 &&
+        (start == folder.size() || text[start - folder.size() - 1] == '/'))
+        return folder + name;
+    return name;
 }
 
 Device make_device(const Where& where, const std::string& name, const std::string& gate,

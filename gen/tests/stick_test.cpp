@@ -224,3 +224,17 @@ BOOST_AUTO_TEST_CASE(strip_regions_steps_and_breaks) {
     BOOST_REQUIRE_EQUAL(strips.breaks.size(), 1u);
     BOOST_CHECK(strips.breaks[0] == std::make_pair(1, 2));
 }
+
+// a checkout inside a folder that is itself called sticks must not change the name
+BOOST_AUTO_TEST_CASE(source_is_named_from_its_own_folder) {
+    const std::pair<const char*, const char*> paths[] = {
+        {"/work/sticks/sticks/windo_dand2f_1.cpp", "sticks/windo_dand2f_1.cpp"},
+        {"../../sticks/windo_dand2f_1.cpp", "sticks/windo_dand2f_1.cpp"},
+        {"sticks/windo_dand2f_1.cpp", "sticks/windo_dand2f_1.cpp"},
+        {"/work/sticks/tests/cases/case01.cpp", "case01.cpp"},
+        {"/work/oldsticks/case02.cpp", "case02.cpp"},
+        {"case03.cpp", "case03.cpp"},
+    };
+    for (const auto& [path, name] : paths)
+        BOOST_CHECK_EQUAL(StickBuilder("named", path).stick().where.file, name);
+}
