@@ -93,7 +93,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - li1 tracks on the 0.46 by 0.34 um grid already meet the 0.17 um spacing, so a router that ignores li1 spacing can write the same layout and the fault is never caught.
      - medium
      - The case li1_detour forces a detour past another net's contact landing, and router_li1_spacing names its drc item.
-     - tests/write_cases.py writes li1_detour into tests/cases beside the random cases: a nand2 beside a nor2 of the same two inputs, whose nor2 output would run one track from the nand2's ground contact. It was chosen among small random cases as one on which a copy of the router with li1 spacing ignored broke li.3 in Magic's DRC while the clean router passed (the first such case found was discarded when the router's costs changed and the patched router no longer broke it). In CI, the fault router_li1_spacing of signoff/cases.toml plants that change and must fail drc:li1_detour.
+     - tests/write_cases.py writes li1_detour into tests/cases beside the random cases: a nand2 beside a nor2 of the same two inputs, whose nor2 output would run one track from the nand2's ground contact. It was chosen among small random cases as one on which a copy of the router with li1 spacing ignored broke li.3 in Magic's DRC while the clean router passed (the first such case found was discarded when the router's costs changed and the patched router no longer broke it). In CI, the fault router_li1_spacing of signoff/cases.toml plants that change in gen/src/clearance.cpp, the unit that now holds the router's spacing per layer, and must fail drc:li1_detour.
 
 Cases from the second reading of the plan
 -----------------------------------------

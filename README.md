@@ -48,6 +48,25 @@ The project needs these tools on the machine: Magic, ngspice, the sky130A PDK un
 
 windo-gen places one gate column per site, with the diffusion contacts on the nodes between columns and every gate's poly contact in the band between the n and p rows. Neighbouring columns whose gates share a net share one contact through a poly bar. Where two devices of different width share a node, or where a diffusion strip breaks, the generator adds sites by itself. It routes on a grid of 0.23 um by 0.17 um, half the kit's li1 track pitch in each direction, over li1, met1 and met2, and puts every pin on the kit's track grid. The kit's DRC and LVS decks, run by signoff, decide whether a cell is clean.
 
+Each stage of the generator has a unit of its own in gen/src.
+
+| unit | stage |
+|---|---|
+| stick | the stick API, net checks and strip parsing |
+| cell_template | ports in the kit's order, wells, rails and the port and probe labels |
+| place | column widths and positions, diffusion and its contacts, gate poly |
+| poly_contacts | the search for a place for every poly contact |
+| route_graph | the routing grid as a Boost graph, and the shapes of each edge |
+| clearance | spacing per layer and the clash and nearness tests |
+| route_price | the cost of each edge against drawn and routed shapes |
+| route_search | A* from a net's tree to each terminal, rip-up and history |
+| route_notch | notch checks on a path and notch fill after routing |
+| router | the route() entry point and its input checks |
+| generate | placement, routing and pins of one cell, and the command line |
+| magwriter | the .mag file |
+
+tests/cases/one_device.mag is the magwriter test's golden file, written by `build/gen/magwriter_test --write tests/cases/one_device.mag`. The test compares against it and never writes it.
+
 ## Folders
 
 | folder | contents |
