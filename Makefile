@@ -19,6 +19,8 @@ PYTEST := /usr/bin/python3 -m pytest
 export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
+# the locale changes only the wording of diagnostics, and signoff runs a fault build in its own
+export CCACHE_SLOPPINESS := locale
 export CCACHE_MAXSIZE := 200M
 
 CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.cpp))))
