@@ -1,5 +1,3 @@
-.option num_threads=1
-
 vsupply supply 0 {vdd}
 xkeeper0 drain0 0 supply supply sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
 vdrain0 drain0 0 0

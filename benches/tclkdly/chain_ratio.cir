@@ -1,6 +1,4 @@
-.option num_threads=1
-.csparam vdd={vdd}
-.param ramp=2.04167e-10
+.include benches/stimulus.cir
 
 .SUBCKT min A VGND VNB VPB VPWR Y
 XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
@@ -277,7 +275,6 @@ xlong_9 long_8 0 0 vpwr vpwr long_9 long
 xlong_10 long_9 0 0 vpwr vpwr long_10 long
 
 .control
-set num_threads=1
 let half = vdd/2
 tran 1p 25n
 meas tran up_min trig v(min_1) val=$&half fall=1 targ v(min_9) val=$&half fall=1

@@ -1,6 +1,4 @@
-.option num_threads=1
-.csparam vdd={vdd}
-.param ramp=2.04167e-10
+.include benches/stimulus.cir
 
 .SUBCKT st2_p165 A VGND VNB VPB VPWR Y
 XP1 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.65 l=0.15
@@ -115,7 +113,6 @@ xst2n1p_9 st2n1p_8 0 0 vpwr vpwr st2n1p_9 st2n1p
 xst2n1p_10 st2n1p_9 0 0 vpwr vpwr st2n1p_10 st2n1p
 
 .control
-set num_threads=1
 let half = vdd/2
 tran 1p 25n
 meas tran up_st2_p165 trig v(st2_p165_1) val=$&half fall=1 targ v(st2_p165_9) val=$&half fall=1

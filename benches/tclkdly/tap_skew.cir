@@ -1,6 +1,4 @@
-.option num_threads=1
-.csparam vdd={vdd}
-.param ramp=2.04167e-10
+.include benches/stimulus.cir
 .include cdl/windo_tclkdly_1.cdl
 .include benches/tclkdly/standins.cir
 
@@ -26,7 +24,6 @@ cmid1 y1_mid 0 5.48f
 cmid2 y2_mid 0 5.48f
 
 .control
-set num_threads=1
 let half = vdd/2
 tran 1p 8n
 meas tran fall1 trig v(a) val=$&half rise=1 targ v(y1_10) val=$&half fall=1

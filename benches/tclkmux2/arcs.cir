@@ -1,3 +1,4 @@
+.include benches/stimulus.cir
 vpwr vpwr 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1n {ramp} {ramp} 3n 8n)
 vtap1 tap1 0 pulse(0 {vdd} 2n {ramp} {ramp} 3n 8n)

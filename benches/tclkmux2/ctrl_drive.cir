@@ -1,9 +1,6 @@
-.option num_threads=1
-.csparam vdd={vdd}
-.param ramp=2.04167e-10
 .include cdl/windo_tclkmux2_1.cdl
 .include benches/tclkmux2/loads.cir
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * controls from kit buf_1 cells with static inputs
 xbuf01a 0 0 0 vpwr vpwr ctrl1_01 sky130_fd_sc_hd__buf_1

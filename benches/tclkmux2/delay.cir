@@ -1,6 +1,3 @@
-.option num_threads=1
-.csparam vdd={vdd}
-.param ramp=2.04167e-10
 .include cdl/windo_tclkmux2_1.cdl
 .include benches/tclkmux2/loads.cir
 

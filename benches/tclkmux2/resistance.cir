@@ -1,5 +1,3 @@
-.option num_threads=1
-.csparam vdd={vdd}
 .include cdl/windo_tclkmux2_1.cdl
 
 vpwr vpwr 0 {vdd}

@@ -1,6 +1,0 @@
-windo_cdlao22_1 evaluate and precharge delay, ss corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.param vdd=1.6
-.temp 100
-.include benches/sizing/cdlao22_delay.cir
-.end

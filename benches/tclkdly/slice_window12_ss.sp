@@ -1,7 +1,0 @@
-windo_slice4 stand-in, modes 10 and 11, evaluation windows, twelve footers on FT2, ss corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.param vdd=1.6
-.param ctrl1=1 ctrl2=0
-.temp 100
-.include benches/tclkdly/slice_window12.cir
-.end

@@ -1,6 +1,0 @@
-windo_tclkdly_1 tap delays and rise-fall skew, tt corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 25
-.include benches/tclkdly/tap_skew.cir
-.end
