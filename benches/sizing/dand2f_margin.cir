@@ -1,6 +1,5 @@
-.option num_threads=1
-.csparam vdd={vdd}
-.param ramp=2.04167e-10
+* written by python3 benches/write_decks.py; edit the script, not this file
+.include benches/stimulus.cir
 .include cdl/windo_dand2f_1.cdl
 
 vpwr vpwr 0 {vdd}

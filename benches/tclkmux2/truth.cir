@@ -1,5 +1,4 @@
-.option num_threads=1
-.csparam vdd={vdd}
+* written by python3 benches/write_decks.py; edit the script, not this file
 .include cdl/windo_tclkmux2_1.cdl
 .include benches/tclkmux2/loads.cir
 

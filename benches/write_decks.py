@@ -1,0 +1,381 @@
+import os
+import re
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+RAMP = float(re.search(r'^\.param ramp=(\S+)$', open(os.path.join(HERE, 'stimulus.cir')).read(), re.M).group(1))
+HEADER = '* written by python3 benches/write_decks.py; edit the script, not this file'
+
+
+# every change is a ramp of RAMP that starts at its time
+def pwl(start, changes):
+    points, level = [(0, start)], start
+    for time, new in sorted(changes, key=lambda change: change[0]):
+        if new != level:
+            points += [(time, level), (time + RAMP, new)]
+            level = new
+    return 'pwl(%s)' % ' '.join('%.4fn %s' % (time * 1e9, '{vdd}' if x else '0') for time, x in points)
+
+
+def binary(vectors):
+    return ' '.join(format(v, 'b') for v in vectors)
+
+
+# vectors are read with the first pin as the highest bit
+class Cell:
+    def __init__(self, name, stacks):
+        self.name = name
+        self.stacks = stacks
+        self.pins = [pin for stack in stacks for pin in stack]
+        vectors = range(1 << len(self.pins))
+        self.evaluating = [v for v in vectors if any(all(self.level(v, pin) for pin in stack) for stack in stacks)]
+        self.idle = [v for v in vectors if v not in self.evaluating]
+
+    def level(self, vector, pin):
+        return (vector >> (len(self.pins) - 1 - self.pins.index(pin))) & 1
+
+    def bits(self, vector):
+        return [self.level(vector, pin) for pin in self.pins]
+
+    def instance(self, name, inputs, clk, fclk, out):
+        return 'x%s %s %s %s 0 0 vpwr vpwr %s %s' % (name, ' '.join(inputs), clk, fclk, out, self.name)
+
+
+DAND2F = Cell('windo_dand2f_1', [('a', 'b')])
+CDLAO22 = Cell('windo_cdlao22_1', [('a', 'b'), ('c', 'd')])
+
+
+# charge sharing, an evaluating cycle and then a cycle whose inputs rise after CLK, per pair
+SHARE_START, SHARE_PERIOD = 2e-9, 4e-9
+
+
+def share_pairs(cell):
+    return [(previous, present) for previous in cell.evaluating for present in cell.idle]
+
+
+def share_sources(cell):
+    lines = ['vsclk sclk 0 pulse(0 {vdd} %.4fn {ramp} {ramp} {2n - ramp} %.4fn)'
+             % (SHARE_START * 1e9, SHARE_PERIOD * 1e9)]
+    for i, pin in enumerate(cell.pins):
+        changes = []
+        for k, (previous, present) in enumerate(share_pairs(cell)):
+            rise = SHARE_START + 2 * k * SHARE_PERIOD
+            changes += [(rise - 1.5e-9, cell.bits(previous)[i]), (rise + SHARE_PERIOD / 2, 0),
+                        (rise + SHARE_PERIOD + RAMP, cell.bits(present)[i]), (rise + 1.5 * SHARE_PERIOD, 0)]
+        lines.append('vs%s share_%s 0 %s' % (pin, pin, pwl(0, changes)))
+    lines.append(cell.instance('share', ['share_' + pin for pin in cell.pins], 'sclk', 'sclk', 'share_out'))
+    lines.append('cshare share_out 0 5.48f')
+    return lines
+
+
+# precharge hold, an evaluation with every input high and then one legal low-phase state, per cycle
+HOLD_START, HOLD_PERIOD = 2e-9, 7e-9
+
+
+def hold_states(cell):
+    return [(v, 0) for v in range(1 << len(cell.pins))] + [(v, 1) for v in cell.idle]
+
+
+def hold_sources(cell):
+    states = hold_states(cell)
+    clock, footer = [], []
+    inputs = [[] for _ in cell.pins]
+    for k, (held, footed) in enumerate(states):
+        rise = HOLD_START + k * HOLD_PERIOD
+        clock += [(rise, 1), (rise + 2e-9, 0)]
+        if footed:
+            footer += [(rise + 3.6e-9, 1), (rise + HOLD_PERIOD - 0.8e-9, 0)]
+        for i, level in enumerate(cell.bits(held)):
+            inputs[i] += [(rise + 3.2e-9, level), (rise + HOLD_PERIOD - 0.5e-9, 1)]
+    lines = ['vpclk pclk 0 %s' % pwl(0, clock), 'vpfclk pfclk 0 %s' % pwl(0, clock + footer)]
+    lines += ['vp%s hold_%s 0 %s' % (pin, pin, pwl(1, inputs[i])) for i, pin in enumerate(cell.pins)]
+    lines.append(cell.instance('hold', ['hold_' + pin for pin in cell.pins], 'pclk', 'pfclk', 'hold_out'))
+    lines.append('chold hold_out 0 5.48f')
+    return lines
+
+
+def hold_control(cell):
+    states = hold_states(cell)
+    return ['* precharge hold',
+            'compose held values %s' % binary(held for held, _ in states),
+            'compose footer values %s' % ' '.join(str(footed) for _, footed in states),
+            'let hold_high = 0',
+            'let hold_state = 0',
+            'let k = 0',
+            'while k lt %d' % len(states),
+            '  let from = %g + k*%g + 3e-9' % (HOLD_START, HOLD_PERIOD),
+            '  let to = from + 3.95e-9',
+            '  meas tran peak max v(hold_out) from=$&from to=$&to',
+            '  if peak gt hold_high',
+            '    let hold_high = peak',
+            '    let hold_state = k',
+            '  end',
+            '  let k = k + 1',
+            'end',
+            'let hold_limit = 0.1*vdd',
+            'let hold_inputs = held[hold_state]',
+            'let hold_footer = footer[hold_state]']
+
+
+def stop_time(cell):
+    share_end = SHARE_START + 2 * len(share_pairs(cell)) * SHARE_PERIOD
+    hold_end = HOLD_START + len(hold_states(cell)) * HOLD_PERIOD
+    return 'tran 5p %.4fn' % ((max(share_end, hold_end) + 1e-9) * 1e9)
+
+
+def share_loop(cell, nodes, both):
+    pairs = share_pairs(cell)
+    lines = ['* charge sharing',
+             'compose previous values %s' % binary(previous for previous, _ in pairs),
+             'compose present values %s' % binary(present for _, present in pairs),
+             'let share_low = 10',
+             'let share_pair = 0']
+    if both:
+        lines += ['let both_low = 10', 'let both_common = 10', 'let both_pair = 0', 'let both_x = 0']
+    lines += ['let k = 0',
+              'while k lt %d' % len(pairs),
+              '  let from = %g + (2*k + 1)*%g' % (SHARE_START, SHARE_PERIOD),
+              '  let to = from + 2e-9']
+    lines += ['  meas tran low%d min v(xshare.%s) from=$&from to=$&to' % (i, node) for i, node in enumerate(nodes)]
+    if both:
+        lines += ['  let lowest = (low0 + low1 - abs(low0 - low1))/2',
+                  '  meas tran peak max v(share_out) from=$&from to=$&to',
+                  '  let common = (low0 + low1 + abs(low0 - low1))/2',
+                  '  if common lt both_common',
+                  '    let both_common = common',
+                  '    let both_low = lowest',
+                  '    let both_pair = k',
+                  '    let both_x = peak',
+                  '  end']
+    else:
+        lines.append('  let lowest = low0')
+    lines += ['  if lowest lt share_low',
+              '    let share_low = lowest',
+              '    let share_pair = k',
+              '  end',
+              '  let k = k + 1',
+              'end',
+              'let share_margin = 1000*(share_low - vm)',
+              'let share_previous = previous[share_pair]',
+              'let share_present = present[share_pair]']
+    return lines
+
+
+def margin(cell):
+    both = len(cell.stacks) > 1
+    dyn = ['dyn1', 'dyn2'] if both else ['dyn']
+    pins = ''.join(pin.upper() for pin in cell.pins)
+    zeros = ['0'] * len(cell.pins)
+    noise = ['noise'] * 2 + ['0'] * (len(cell.pins) - 2)
+    lines = [HEADER, '.include benches/stimulus.cir', '.include cdl/%s.cdl' % cell.name, '', 'vpwr vpwr 0 {vdd}', '',
+             '* output gate threshold',
+             cell.instance('th', zeros, 'vpwr', '0', 'th_out'),
+             'vth xth.%s 0 0' % dyn[0]]
+    if both:
+        lines += ['vth_other xth.dyn2 0 {vdd}', cell.instance('tt', zeros, 'vpwr', '0', 'tt_out'),
+                  'vtt xtt.dyn1 0 0', 'ett xtt.dyn2 0 xtt.dyn1 0 1']
+    lines += ['',
+              '* keeper noise',
+              'vnclk nclk 0 pwl(0 0 1n 0 {1n + ramp} {vdd})',
+              'vnoise noise 0 {0.4*vdd}',
+              cell.instance('noise', noise, 'nclk', 'nclk', 'noise_out'),
+              'cnoise noise_out 0 5.48f']
+    if both:
+        lines += [cell.instance('noise_both', ['noise'] * len(cell.pins), 'nclk', 'nclk', 'noise_both_out'),
+                  'cnoise_both noise_both_out 0 5.48f']
+    lines += ['', '* charge sharing, one previous and one present cycle per pair'] + share_sources(cell)
+    lines += ['', '* precharge hold, one legal low-phase state per cycle'] + hold_sources(cell)
+    lines += ['',
+              '.control',
+              'let top = vdd',
+              'dc vth 0 $&top 1m',
+              'meas dc threshold when v(th_out)=v(xth.%s)' % dyn[0]]
+    if both:
+        lines += ['dc vtt 0 $&top 1m', 'meas dc threshold_tied when v(tt_out)=v(xtt.dyn1)']
+    lines += [stop_time(cell), 'let vm = dc1.threshold']
+    if both:
+        lines.append('let vm_tied = dc2.threshold_tied')
+    lines += ['',
+              '* keeper noise',
+              'meas tran noise_low min v(xnoise.%s) from=1n to=26n' % dyn[0],
+              'let noise_margin = 1000*(noise_low - vm)']
+    if both:
+        lines += ['meas tran noise_both1 min v(xnoise_both.dyn1) from=1n to=26n',
+                  'meas tran noise_both2 min v(xnoise_both.dyn2) from=1n to=26n',
+                  'let noise_both = (noise_both1 + noise_both2 - abs(noise_both1 - noise_both2))/2',
+                  'let noise_both_margin = 1000*(noise_both - vm_tied)']
+    lines += [''] + share_loop(cell, dyn, both) + [''] + hold_control(cell) + ['']
+    lines.append('echo "output gate threshold $&vm V"')
+    if both:
+        lines.append('echo "output gate threshold, inputs tied $&vm_tied V"')
+    lines += ['echo "keeper noise: lowest dynamic node $&noise_low V, margin $&noise_margin mV"',
+              'echo "charge sharing: lowest dynamic node $&share_low V, margin $&share_margin mV, '
+              'previous %s = $&share_previous, present %s = $&share_present"' % (pins, pins)]
+    if both:
+        lines += ['let both_margin = 1000*(both_low - vm_tied)',
+                  'let both_previous = previous[both_pair]',
+                  'let both_present = present[both_pair]',
+                  'echo "both nodes drooping: nodes at $&both_low V and $&both_common V, lower node to tied '
+                  'threshold $&both_margin mV, X peak $&both_x V, previous %s = $&both_previous, present %s = '
+                  '$&both_present (leading zeros dropped)"' % (pins, pins),
+                  'echo "keeper noise, both stacks: lowest dynamic node $&noise_both V, margin to tied threshold '
+                  '$&noise_both_margin mV"']
+    lines += ['echo "precharge hold: highest X $&hold_high V (limit $&hold_limit V), %s = $&hold_inputs, '
+              'FCLK = $&hold_footer"' % pins,
+              '.endc']
+    return lines
+
+
+# low phases between the 50% points of CLK, each after a high phase of 2 ns
+LOW_PHASES = [550e-12, 500e-12, 450e-12, 400e-12, 350e-12, 300e-12, 250e-12]
+
+
+def dand2f_chain():
+    rises = [2e-9, 7e-9]
+    for low in LOW_PHASES:
+        rises.append(rises[-1] + 2e-9 + low)
+    clock = [(rise, 1) for rise in rises] + [(rise + 2e-9, 0) for rise in rises[:-1]]
+    lines = [HEADER,
+             '.include cdl/windo_dand2f_1.cdl',
+             '',
+             'vpwr vpwr 0 {vdd}',
+             'vclk clk 0 %s' % pwl(0, clock),
+             '',
+             '* stage 1 footed, stages 2 and 3 with the footer held on',
+             'xstage1 vpwr vpwr clk clk 0 0 vpwr vpwr x1 windo_dand2f_1',
+             'xstage2 x1 x1 clk vpwr 0 0 vpwr vpwr x2 windo_dand2f_1',
+             'xstage3 x2 x2 clk vpwr 0 0 vpwr vpwr x3 windo_dand2f_1',
+             'cload x3 0 5.48f',
+             '',
+             '* single stage for reference',
+             'xsingle vpwr vpwr clk clk 0 0 vpwr vpwr xs windo_dand2f_1',
+             'csingle xs 0 5.48f',
+             '',
+             '.control',
+             'let half = vdd/2',
+             'let tenth = 0.1*vdd',
+             'tran 1p %.4fn' % ((rises[-1] + 2.5e-9) * 1e9),
+             'meas tran fall_s trig v(clk) val=$&half fall=1 targ v(xs) val=$&half fall=1',
+             'meas tran fall_1 trig v(clk) val=$&half fall=1 targ v(x1) val=$&half fall=1',
+             'meas tran fall_2 trig v(clk) val=$&half fall=1 targ v(x2) val=$&half fall=1',
+             'meas tran fall_3 trig v(clk) val=$&half fall=1 targ v(x3) val=$&half fall=1',
+             'let single = fall_s*1e12',
+             'let stage1 = fall_1*1e12',
+             'let stage2 = fall_2*1e12',
+             'let stage3 = fall_3*1e12',
+             'echo "precharge delay from CLK falling: single stage $&single ps, stage 1 $&stage1 ps, '
+             'stage 2 $&stage2 ps, stage 3 $&stage3 ps"']
+    for k, low in enumerate(LOW_PHASES, 2):
+        lines += ['meas tran end_%d when v(clk)=$&half rise=%d' % (k, k + 1)]
+        lines += ['meas tran at%s_%d find v(x%s) at=end_%d' % (node, k, node, k) for node in ('s', '1', '2', '3')]
+        lines += ['let width = %d' % round(low * 1e12),
+                  'echo "low phase $&width ps: X at CLK rising, single $&ats_%d V, stage 1 $&at1_%d V, '
+                  'stage 2 $&at2_%d V, stage 3 $&at3_%d V (precharged below $&tenth V)"' % (k, k, k, k)]
+    lines.append('.endc')
+    return lines
+
+
+# modes 00, 01, 10, 11 and 00, with CLK, TAP1 and TAP2 high alone and then together in each
+MODES = [(0, 0), (0, 1), (1, 0), (1, 1), (0, 0)]
+MODE_LENGTH = 12e-9
+PULSES = {'clk': [2e-9, 9.5e-9], 'tap1': [4.5e-9, 9.5e-9], 'tap2': [7e-9, 9.5e-9]}
+SAMPLES = [(1.5e-9, (0, 0, 0)), (3.5e-9, (1, 0, 0)), (6e-9, (0, 1, 0)), (8.5e-9, (0, 0, 1)), (11e-9, (1, 1, 1))]
+
+
+def expected(ctrl, clk, tap1, tap2):
+    return {(0, 0): (1, 1, 1), (0, 1): (1, clk, clk), (1, 0): (clk, tap1, clk), (1, 1): (clk, clk, tap2)}[ctrl]
+
+
+def truth():
+    starts = [k * MODE_LENGTH for k in range(len(MODES))]
+    lines = [HEADER,
+             '.include cdl/windo_tclkmux2_1.cdl',
+             '.include benches/tclkmux2/loads.cir',
+             '',
+             'vpwr vpwr 0 {vdd}',
+             '',
+             '* modes 00, 01, 10, 11 and 00 for %g ns each, with CLK, TAP1 and TAP2 high alone and then together'
+             % (MODE_LENGTH * 1e9)]
+    for i in range(2):
+        changes = [(start, mode[i]) for start, mode in zip(starts, MODES)]
+        lines.append('vctrl%d ctrl%d 0 %s' % (i + 1, i + 1, pwl(0, changes)))
+    for name, pulses in PULSES.items():
+        changes = [change for start in starts for pulse in pulses
+                   for change in ((start + pulse, 1), (start + pulse + 2e-9, 0))]
+        lines.append('v%s %s 0 %s' % (name, name, pwl(0, changes)))
+    samples = [(start + time, expected(mode, *state)) for start, mode in zip(starts, MODES) for time, state in SAMPLES]
+    switch = starts[-1]
+    lines += ['',
+              'xmux ctrl1 ctrl2 clk tap1 tap2 0 0 vpwr vpwr dly ft1 ft2 windo_tclkmux2_1',
+              'xline dly vpwr line_input',
+              'cft1 ft1 0 {cbuf}',
+              'cft2 ft2 0 {cbuf}',
+              '',
+              '.control',
+              'tran 1p %gn' % (len(MODES) * MODE_LENGTH * 1e9),
+              'compose sample values %s' % ' '.join('%gn' % (time * 1e9) for time, _ in samples)]
+    lines += ['compose expect_%s values %s' % (out, ' '.join(str(levels[i]) for _, levels in samples))
+              for i, out in enumerate(('dly', 'ft1', 'ft2'))]
+    lines += TRUTH_CHECKS
+    lines += ['',
+              '* held outputs while CLK, TAP1 and TAP2 toggle, modes 00 and 01',
+              'meas tran held_dly min v(dly) from=0.5n to=%gn' % ((starts[2] - 0.1e-9) * 1e9),
+              'meas tran held_ft1 min v(ft1) from=0.5n to=%gn' % ((starts[1] - 0.1e-9) * 1e9),
+              'meas tran held_ft2 min v(ft2) from=0.5n to=%gn' % ((starts[1] - 0.1e-9) * 1e9),
+              'echo "lowest held output: DLY $&held_dly V (modes 00 and 01), FT1 $&held_ft1 V, FT2 $&held_ft2 V '
+              '(mode 00)"',
+              '',
+              '* pull-up legs after CTRL1 and CTRL2 fall together at %g ns (mode 11 to 00)' % (switch * 1e9),
+              'let half = vdd/2']
+    lines += ['meas tran pullup_%s trig v(ctrl1) val=$&half fall=1 targ v(%s) val=$&high rise=1 td=%gn'
+              % (out, out, (switch - 0.1e-9) * 1e9) for out in ('dly', 'ft1', 'ft2')]
+    lines += ['let p1 = 1e12*pullup_dly',
+              'let p2 = 1e12*pullup_ft1',
+              'let p3 = 1e12*pullup_ft2',
+              'echo "mode 11 to 00, from the controls to 90% of vdd: DLY $&p1 ps, FT1 $&p2 ps, FT2 $&p3 ps"',
+              '.endc']
+    return lines
+
+
+TRUTH_CHECKS = '''let high = 0.9*vdd
+let low = 0.1*vdd
+let lowest_high = vdd
+let highest_low = 0
+let failures = 0
+let checks = 0
+let k = 0
+while k lt length(sample)
+  let t = sample[k]
+  foreach out dly ft1 ft2
+    meas tran level find v($out) at=$&t
+    let want = expect_{$out}[k]
+    let checks = checks + 1
+    if want gt 0.5
+      if level lt lowest_high
+        let lowest_high = level
+      end
+      if level lt high
+        let failures = failures + 1
+        echo "fail: $out at $&t s is $&level V, expected high"
+      end
+    else
+      if level gt highest_low
+        let highest_low = level
+      end
+      if level gt low
+        let failures = failures + 1
+        echo "fail: $out at $&t s is $&level V, expected low"
+      end
+    end
+  end
+  let k = k + 1
+end'''.split('\n') + ['echo "truth table: $&checks checks, $&failures failures, lowest high $&lowest_high V, '
+                      'highest low $&highest_low V (limits $&high V and $&low V)"']
+
+
+DECKS = {'sizing/dand2f_margin.cir': lambda: margin(DAND2F), 'sizing/cdlao22_margin.cir': lambda: margin(CDLAO22),
+         'sizing/dand2f_chain.cir': dand2f_chain, 'tclkmux2/truth.cir': truth}
+
+if __name__ == '__main__':
+    for path, deck in DECKS.items():
+        with open(os.path.join(HERE, path), 'w') as out:
+            out.write('\n'.join(deck()) + '\n')
