@@ -3,6 +3,9 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import corners
+
 STAGE1 = ['g0', 'g1', 'g2', 'g3', 'p0', 'p1', 'p2', 'p3', 'ct', 'cf']
 STAGE3 = ['G10', 'G32', 'P10', 'P32', 'sum0', 'sum1', 'sum2', 'sum3']
 STAGE5 = ['G30', 'P30']
@@ -28,16 +31,17 @@ def vector_bits(v):
     return a, b, ci
 
 
-def deck(vectors, period, high, ramp, change, nodes, wire, clkwire, ftwire, tclkdly, ctrl2_switch=None):
+def deck(vectors, ctrl, period, high, change, nodes, wire, clkwire, ftwire, tclkdly, ctrl2_switch=None,
+         sized_mux=False, ft2_extra=0):
     lines = []
     add = lines.append
-    add('* written by benches/tclkdly/slice.py write; edit the script, not this file')
-    add('.option num_threads=1')
-    add('.csparam vdd={vdd}')
-    add('.param ramp=%g' % ramp)
+    add('* written by python3 benches/tclkdly/slice.py write; edit the script, not this file')
+    add('.include benches/stimulus.cir')
+    add('.param ctrl1=%d ctrl2=%d' % ctrl)
     add('.include cdl/windo_dand2f_1.cdl')
     add('.include cdl/windo_cdlao22_1.cdl')
     add('.include benches/tclkdly/standins.cir')
+    add('.include %s' % ('cdl/windo_tclkmux2_1.cdl' if sized_mux else 'benches/tclkdly/tclkmux2_standin.cir'))
     add('.include %s' % tclkdly)
     add('')
     add('vpwr vpwr 0 {vdd}')
@@ -50,7 +54,7 @@ def deck(vectors, period, high, ramp, change, nodes, wire, clkwire, ftwire, tclk
         t = t0 + (ctrl2_switch - 1) * period + high + 0.5e-9
         add('* mode 10, then mode 11 from cycle %d' % (ctrl2_switch + 1))
         add('vctrl2 ctrl2 0 pwl(0 0 %.4gn 0 %.4gn {vdd})' % (t * 1e9, t * 1e9 + 0.1))
-    add('vclkin clkin 0 pulse(0 {vdd} %g {ramp} {ramp} %g %g)' % (t0, high - ramp, period))
+    add('vclkin clkin 0 pulse(0 {vdd} %g {ramp} {ramp} {%g - ramp} %g)' % (t0, high, period))
     add('')
     add('* precharge clock, multiplexer, delay line, footer buffers')
     add('xclkbuf clkin 0 0 vpwr vpwr clk windo_clkbuf_4')
@@ -113,24 +117,20 @@ def deck(vectors, period, high, ramp, change, nodes, wire, clkwire, ftwire, tclk
     for n, k in SINKS.items():
         c = wire[0] + wire[1] * k + (1.678 if n in FLOP_D else 0)
         add('cw_%s %s 0 %gf' % (n, n, c))
+    if ft2_extra:
+        add('')
+        add('* %d more footer gates on FT2' % ft2_extra)
+        for k in range(ft2_extra):
+            add('xextra%d 0 ft2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15' % k)
     add('')
     stop = t0 + len(vectors) * period
     add('.control')
-    add('set num_threads=1')
     add('tran 2p %g 0 10p' % stop)
     add('linearize %s' % ' '.join('v(%s)' % n for n in nodes))
     add('set wr_singlescale')
     add('wrdata wave.txt %s' % ' '.join('v(%s)' % n for n in nodes))
     add('.endc')
     return '\n'.join(lines) + '\n'
-
-
-def corner_file(cir, corner, ctrl, title):
-    vdd, temp = {'tt': (1.8, 25), 'ss': (1.6, 100), 'ff': (1.95, -40)}[corner]
-    return '\n'.join([title + ', %s corner' % corner,
-                      '.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice %s' % corner,
-                      '.param vdd=%g' % vdd, '.param ctrl1=%d ctrl2=%d' % ctrl, '.temp %d' % temp,
-                      '.include %s' % cir, '.end', ''])
 
 
 def crossings(t, y, level):
@@ -184,27 +184,29 @@ def d2_vectors():
 
 NODES = ['clk', 'ft1', 'ft2', 'tap1', 'tap2', 'dly'] + STAGE1 + STAGE3 + STAGE5
 PERIOD, HIGH = 3e-9, 1.5e-9
-ARGS = dict(period=PERIOD, high=HIGH, ramp=2.04167e-10, change=300e-12, nodes=NODES, wire=(2, 0.5), clkwire=15,
-            ftwire=(8, 5), tclkdly='cdl/windo_tclkdly_1.cdl')
-VDD = {'tt': 1.8, 'ss': 1.6, 'ff': 1.95}
+ARGS = dict(period=PERIOD, high=HIGH, change=300e-12, nodes=NODES, wire=(2, 0.5), clkwire=15, ftwire=(8, 5),
+            tclkdly='cdl/windo_tclkdly_1.cdl')
+
+# mode 10 for two cycles, then mode 11
+WINDOW = dict(vectors=[0x00f] * 5, ctrl=(1, 0), ctrl2_switch=2)
+DECKS = {'d1': dict(vectors=d1_vectors(), ctrl=(0, 0)),
+         'd2': dict(vectors=d2_vectors(), ctrl=(0, 1)),
+         'window': WINDOW,
+         'window12': dict(WINDOW, ft2_extra=9),
+         'window_mux': dict(WINDOW, sized_mux=True)}
 
 
 def write(folder):
-    decks = {'d1': (d1_vectors(), None, (0, 0), 'windo_slice4 stand-in, mode 00, stage-3 evaluate delays'),
-             'd2': (d2_vectors(), None, (0, 1), 'windo_slice4 stand-in, mode 01, stage-5 evaluate delays'),
-             'window': ([0x00f] * 5, 2, (1, 0), 'windo_slice4 stand-in, modes 10 and 11, evaluation windows')}
-    for name, (vectors, switch, ctrl, title) in decks.items():
-        open(os.path.join(folder, 'slice_%s.cir' % name), 'w').write(deck(vectors, ctrl2_switch=switch, **ARGS))
-        for corner in VDD:
-            open(os.path.join(folder, 'slice_%s_%s.sp' % (name, corner)), 'w').write(
-                corner_file('benches/tclkdly/slice_%s.cir' % name, corner, ctrl, title))
+    for name, options in DECKS.items():
+        with open(os.path.join(folder, 'slice_%s.cir' % name), 'w') as out:
+            out.write(deck(**options, **ARGS))
 
 
 def measure(name, corner, run_folder):
     data = numpy.loadtxt(os.path.join(run_folder, 'wave.txt'))
     time = data[:, 0]
     wave = {n: data[:, 1 + i] for i, n in enumerate(NODES)}
-    half = VDD[corner] / 2
+    half = corners.CORNERS[corner][0] / 2
     starts = crossings(time, wave['clk'], half)[0]
     edges = {n: crossings(time, wave[n], half) for n in NODES}
 
@@ -212,9 +214,11 @@ def measure(name, corner, run_folder):
         hits = [t for t in edges[node][edge] if start < t < start + HIGH]
         return (hits[0] - start) * 1e12 if hits else None
 
-    if name == 'window':
-        print('window1_ps %.1f' % first('ft1', 1, starts[1]))
-        print('window2_ps %.1f' % first('ft2', 1, starts[3]))
+    if name.startswith('window'):
+        for mode, cycle, tap in (('10', 1, '1'), ('11', 3, '2')):
+            print('mode %s: CLK to DLY rising %.1f ps, to Y%s falling %.1f ps' % (
+                mode, first('dly', 0, starts[cycle]), tap, first('tap' + tap, 1, starts[cycle])))
+            print('window%s_ps %.1f' % (tap, first('ft' + tap, 1, starts[cycle])))
         return
     outputs = STAGE3 if name == 'd1' else STAGE5
     worst = (0, None, None)
@@ -225,8 +229,29 @@ def measure(name, corner, run_folder):
     print('%s_ps %.1f (cycle %d, %s)' % (name, worst[0], worst[1], worst[2]))
 
 
+# a stale wave.txt must not be measured again
+def run(name, corner, folder=None):
+    cir = 'benches/tclkdly/slice_%s.cir' % name
+    folder = os.path.abspath(folder) if folder else corners.run_folder(cir, corner)
+    wave = os.path.join(folder, 'wave.txt')
+    if os.path.exists(wave):
+        os.remove(wave)
+    code = corners.run(cir, corner, folder)
+    if code or not os.path.exists(wave):
+        sys.exit('slice.py: ngspice wrote no wave.txt in %s' % folder)
+    measure(name, corner, folder)
+
+
+USAGE = 'usage: python3 benches/tclkdly/slice.py write | run NAME CORNER [FOLDER] | measure NAME CORNER FOLDER'
+
 if __name__ == '__main__':
-    if sys.argv[1] == 'write':
+    command, arguments = sys.argv[1:2], sys.argv[2:]
+    known = len(arguments) >= 2 and arguments[0] in DECKS and arguments[1] in corners.CORNERS
+    if command == ['write'] and not arguments:
         write(os.path.dirname(os.path.abspath(__file__)))
+    elif command == ['run'] and known and len(arguments) <= 3:
+        run(*arguments)
+    elif command == ['measure'] and known and len(arguments) == 3:
+        measure(*arguments)
     else:
-        measure(*sys.argv[2:5])
+        sys.exit(USAGE)

@@ -1,10 +1,9 @@
-* a copy of slice_window.cir with the sized windo_tclkmux2_1 in place of its stand-in
-.option num_threads=1
-.csparam vdd={vdd}
-.param ramp=2.04167e-10
+* written by python3 benches/tclkdly/slice.py write; edit the script, not this file
+.include benches/stimulus.cir
+.param ctrl1=1 ctrl2=0
 .include cdl/windo_dand2f_1.cdl
 .include cdl/windo_cdlao22_1.cdl
-.include benches/tclkdly/standins_logic.cir
+.include benches/tclkdly/standins.cir
 .include cdl/windo_tclkmux2_1.cdl
 .include cdl/windo_tclkdly_1.cdl
 
@@ -12,7 +11,7 @@ vpwr vpwr 0 {vdd}
 vctrl1 ctrl1 0 {ctrl1*vdd}
 * mode 10, then mode 11 from cycle 3
 vctrl2 ctrl2 0 pwl(0 0 6n 0 6.1n {vdd})
-vclkin clkin 0 pulse(0 {vdd} 1e-09 {ramp} {ramp} 1.29583e-09 3e-09)
+vclkin clkin 0 pulse(0 {vdd} 1e-09 {ramp} {ramp} {1.5e-09 - ramp} 3e-09)
 
 * precharge clock, multiplexer, delay line, footer buffers
 xclkbuf clkin 0 0 vpwr vpwr clk windo_clkbuf_4
@@ -98,7 +97,6 @@ cw_G30 G30 0 4.178f
 cw_P30 P30 0 4.178f
 
 .control
-set num_threads=1
 tran 2p 1.6e-08 0 10p
 linearize v(clk) v(ft1) v(ft2) v(tap1) v(tap2) v(dly) v(g0) v(g1) v(g2) v(g3) v(p0) v(p1) v(p2) v(p3) v(ct) v(cf) v(G10) v(G32) v(P10) v(P32) v(sum0) v(sum1) v(sum2) v(sum3) v(G30) v(P30)
 set wr_singlescale

@@ -1,6 +1,7 @@
 .include benches/stimulus.cir
 .include cdl/windo_tclkdly_1.cdl
 .include benches/tclkdly/standins.cir
+.include benches/tclkdly/tclkmux2_standin.cir
 
 vpwr vpwr 0 {vdd}
 vhigh high 0 {vdd}
