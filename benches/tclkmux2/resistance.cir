@@ -28,7 +28,7 @@ foreach path ft1_01 ft2_01 dly10 ft1_10 ft2_10 dly11 ft1_11 ft2_11
   let r_mid = r[$&mid]
   let r_high = r[$&last]
   let r_max = vecmax(r)
-  echo "on-resistance $path: $&r_low kOhm at 0 V, $&r_mid kOhm at vdd/2, $&r_high kOhm at vdd, largest $&r_max kOhm"
+  echo "on-resistance $path: $&r_low kOhm at 0 V, $&r_mid kOhm at vdd/2, $&r_high kOhm at vdd - 10 mV, largest $&r_max kOhm"
 end
 echo "paths: ft1_01 and ft1_11 CLK to FT1, ft2_01 and ft2_10 CLK to FT2, ft1_10 TAP1 to FT1, ft2_11 TAP2 to FT2, dly10 and dly11 CLK to DLY"
 .endc
