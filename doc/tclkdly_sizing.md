@@ -35,7 +35,7 @@ In the layout (sticks/windo_tclkdly_1.cpp) every position has three columns: the
 
 ## Stand-in block
 
-d1 and d2 were estimated on a schematic of windo_slice4 (`benches/tclkdly/slice_d1.cir` and `slice_d2.cir`). Stages 1, 3 and 5 follow the block table of the plan. windo_dand2f_1 and windo_cdlao22_1 are the netlists in `cdl/`. The following are stand-ins in `benches/tclkdly/standins.cir`, sized plainly:
+d1 and d2 were estimated on a schematic of windo_slice4 (`benches/tclkdly/slice_d1.cir` and `slice_d2.cir`). Stages 1, 3 and 5 follow the block table of the plan. windo_dand2f_1 and windo_cdlao22_1 are the netlists in `cdl/`. The other cells are stand-ins, sized plainly, in `benches/tclkdly/standins.cir` and, for the multiplexer, `benches/tclkdly/tclkmux2_standin.cir`:
 
 | Cell | Stand-in |
 |---|---|
@@ -67,16 +67,16 @@ The vector sets are chosen per cell and are not all 512 input vectors. For d1 th
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| d1 (ps), `slice_d1_<corner>.sp` | 395.5 | 658.7 | 291.2 |
-| d2 (ps), `slice_d2_<corner>.sp` | 531.9 | 891.2 | 406.0 |
+| d1 (ps), `slice_d1.cir` | 395.5 | 658.7 | 291.2 |
+| d2 (ps), `slice_d2.cir` | 531.9 | 891.2 | 406.0 |
 | d1 ratio to tt | 1 | 1.666 | 0.736 |
 | d2 ratio to tt | 1 | 1.676 | 0.763 |
 
-d1 is set by sum2 (windo_cdlao22_1 evaluating through C = cf and D = s0_2) with a0 to a3 high, b0 to b3 low and ci low, at every corner. The other stage-3 outputs peak lower at tt: sum3 389.1 ps, sum0 and sum1 324.4 ps, G32 314.9 ps, G10 313.9 ps, P32 278.1 ps and P10 271.6 ps (`slice_d1_tt.sp`). d2 is set by G30 evaluating through its A B stack (P32 and G10, with G32 low) with a0 to a3 and b0 high, b1 to b3 low and ci low, at every corner. The delay line does not switch in modes 00 and 01. These figures came out the same with two earlier netlists of the line and were not run again with the final one.
+d1 is set by sum2 (windo_cdlao22_1 evaluating through C = cf and D = s0_2) with a0 to a3 high, b0 to b3 low and ci low, at every corner. The other stage-3 outputs peak lower at tt: sum3 389.1 ps, sum0 324.4 ps, sum1 324.2 ps, G32 314.9 ps, G10 313.9 ps, P32 278.1 ps and P10 271.6 ps (`slice_d1.cir` at tt). d2 is set by G30 evaluating through its A B stack (P32 and G10, with G32 low) with a0 to a3 and b0 high, b1 to b3 low and ci low, at every corner. The delay line does not switch in modes 00 and 01. These figures came out the same with two earlier netlists of the line and again with the netlist in `cdl/`.
 
 ## Stage type
 
-Chains of ten identical stages were driven by the 204 ps ramp and each fed the next. The table gives the delay per stage from stage 1 to stage 9 for a rising chain input, and the ratio to tt against that of d1 (`chain_ratio_<corner>.sp` for the first fifteen rows, `chain_ratio2_<corner>.sp` for the last six). The name gives the stack depth of nfets and pfets and any width that differs from nfet 0.42 um and pfet_01v8_hvt 0.97 um.
+Chains of ten identical stages were driven by the 204 ps ramp and each fed the next. The table gives the delay per stage from stage 1 to stage 9 for a rising chain input, and the ratio to tt against that of d1 (`chain_ratio.cir` for the first fifteen rows, `chain_ratio2.cir` for the last six). The name gives the stack depth of nfets and pfets and any width that differs from nfet 0.42 um and pfet_01v8_hvt 0.97 um.
 
 | Stage | tt (ps) | ss (ps) | ff (ps) | ss/tt | ff/tt | ss against d1 | ff against d1 |
 |---|---|---|---|---|---|---|---|
@@ -122,13 +122,13 @@ The windows were tuned on `slice_window.cir`, the same stand-in block with CTRL1
 | 1.25 times d2 (ps) | 664.9 | 1114.0 | 507.5 |
 | window_tap2 error | +1.9% | +2.4% | -2.8% |
 
-All figures come from `slice_window_<corner>.sp`. From the tap to the footers (two transmission gates and the buffer) takes 272.0 ps in mode 10 and 238.2 ps in mode 11 at tt. The line's own delay from A to Y1 is 153.5 ps, so most of the tap 1 window belongs to the stand-ins. The window of mode 10 scales by 1.680 at ss and 0.748 at ff, against 1.666 and 0.736 for d1. The window of mode 11 scales by 1.683 and 0.728, against 1.676 and 0.763 for d2, so tap 2 has the wider spread, set by ff.
+All figures come from `slice_window.cir`. From the tap to the footers (two transmission gates and the buffer) takes 272.0 ps in mode 10 and 238.2 ps in mode 11 at tt. The line's own delay from A to Y1 is 153.5 ps, so most of the tap 1 window belongs to the stand-ins. The window of mode 10 scales by 1.680 at ss and 0.748 at ff, against 1.666 and 0.736 for d1. The window of mode 11 scales by 1.683 and 0.728, against 1.676 and 0.763 for d2, so tap 2 has the wider spread, set by ff.
 
-If FT2 drove twelve footer gates instead of three, the window of mode 11 would grow to 688.3 ps at tt and 1155.2 ps at ss, which makes the tap 2 error +3.5% and +3.7% (`slice_window12_<corner>.sp`, nine more nfet 0.42 um gates on FT2).
+If FT2 drove twelve footer gates instead of three, the window of mode 11 would grow to 688.3 ps at tt, 1155.2 ps at ss and 502.0 ps at ff, which makes the tap 2 error +3.5%, +3.7% and -1.1% (`slice_window12.cir`, nine more nfet 0.42 um gates on FT2).
 
 ## Through the sized multiplexer
 
-A netlist of windo_tclkmux2_1 (`cdl/windo_tclkmux2_1.cdl`) appeared in the tree after the tuning above. `slice_window_mux.cir` is `slice_window.cir` with that netlist in place of the stand-in (the other stand-ins come from `standins_logic.cir`, a copy of `standins.cir` without the multiplexer).
+A netlist of windo_tclkmux2_1 (`cdl/windo_tclkmux2_1.cdl`) appeared in the tree after the tuning above. `slice_window_mux.cir` is the window deck with that netlist in place of the multiplexer stand-in.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,11 +137,11 @@ A netlist of windo_tclkmux2_1 (`cdl/windo_tclkmux2_1.cdl`) appeared in the tree 
 | Window of mode 11 (ps) | 780.0 | 1348.7 | 554.3 |
 | window_tap2 error | +17.3% | +21.1% | +9.2% |
 
-All figures come from `slice_window_mux_<corner>.sp`. At tt, CLK reaches A 5 ps sooner than through the stand-in, but Y1 falls 19 ps later and the path from Y1 to the FT1 buffer output takes 316 ps instead of 272 ps. Both windows are then far outside the 5% band, so the taps must be tuned again on the sized multiplexer. Two scratch chains were run through copies of that deck at tt only, both with tap 2 moved to position 3 and a lighter position 2. With position 1 as it is, the errors were +9.3% and +4.6%. With the nfet pair of position 1 at 0.84 um, they were -13.1% and -5.5%. The seven positions can therefore reach the target at tt, but the tracking over the corners has to be checked again, because a wider nfet pair at position 1 moves the ss ratio (see Rise and fall).
+All figures come from `slice_window_mux.cir`. At tt, CLK reaches A 5 ps sooner than through the stand-in, but Y1 falls 19 ps later and the path from Y1 to the FT1 buffer output takes 316 ps instead of 272 ps. Both windows are then far outside the 5% band, so the taps must be tuned again on the sized multiplexer. Two scratch chains were run through copies of that deck at tt only, both with tap 2 moved to position 3 and a lighter position 2. With position 1 as it is, the errors were +9.3% and +4.6%. With the nfet pair of position 1 at 0.84 um, they were -13.1% and -5.5%. The seven positions can therefore reach the target at tt, but the tracking over the corners has to be checked again, because a wider nfet pair at position 1 moves the ss ratio (see Rise and fall).
 
 ## Rise and fall
 
-`tap_skew_<corner>.sp` drives A with the 204 ps ramp. For the tap skew, each tap feeds a windo_tclkmux2_1 stand-in in the mode that selects it, which drives a buffer. For the rise-fall row, the taps are loaded with 5.48 fF, the middle load of the characterisation grid. Rise is A falling to the tap rising, fall is A rising to the tap falling.
+`tap_skew.cir` drives A with the 204 ps ramp. For the tap skew, each tap feeds a windo_tclkmux2_1 stand-in in the mode that selects it, which drives a buffer. For the rise-fall row, the taps are loaded with 5.48 fF, the middle load of the characterisation grid. Rise is A falling to the tap rising, fall is A rising to the tap falling.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -158,7 +158,7 @@ The skew row (at most 15% at tt and ss) is met with a worst case of 9.7%. The pf
 
 ## Running the decks
 
-Every deck is run with ngspice from the project root or from a run folder that holds links named `cdl` and `benches` to the project's folders, as `ngspice -b benches/tclkdly/<deck>_<corner>.sp`. The chain and skew decks print their figures. The slice decks write `wave.txt` into the working folder, so each must run in a folder of its own, and `python3 benches/tclkdly/slice.py measure <d1|d2|window> <corner> <folder>` prints the delays from it. `python3 benches/tclkdly/slice.py write` writes `slice_d1`, `slice_d2` and `slice_window` again from the vector rules above. `slice_window12.cir` and `slice_window_mux.cir` are edited copies of `slice_window.cir`.
+The chain and skew decks are run from the project root with `python3 benches/corners.py benches/tclkdly/<deck>.cir <corner>`, which writes the corner deck (models from `PDK_ROOT`, supply, temperature and one ngspice thread) into `build/benches/tclkdly/<deck>_<corner>/`, runs ngspice there and prints the figures. The slice decks are run with `python3 benches/tclkdly/slice.py run <name> <corner>`, where the name is d1, d2, window, window12 or window_mux. It runs the deck the same way and prints the delays from the `wave.txt` that the deck writes into its run folder. `python3 benches/tclkdly/slice.py write` writes all five slice decks from the vector rules and load counts above, so a change to a slice deck is made in the script.
 
 ## Open
 
@@ -168,4 +168,4 @@ Every deck is run with ngspice from the project root or from a run folder that h
 - d1 and d2 were taken on 20 and 25 vectors chosen by cell state, not on all 512.
 - At ff the rise-fall share of Y1 is 24.0%. ff is not a corner of the skew row.
 - The four stand-in dynamic cells (windo_dor2f_1, windo_dmux2f_1, windo_cdlao21_1, windo_cdlao22_2) set the sum and carry arrival times. d1 is set by windo_cdlao22_1, which is a sized netlist, but d2 goes through the windo_cdlao21_1 stand-in.
-- No layout, stick or cell bench exists for windo_tclkdly_1 yet.
+- No cell bench exists for windo_tclkdly_1 yet.

@@ -44,18 +44,18 @@ The single 0.42 um pull-up pfet is enough for the VPWR legs because CTRL1 and CT
 
 ## Test conditions
 
-Every deck in `benches/tclkmux2/` is run from the project root with `ngspice -b benches/tclkmux2/<deck>_<corner>.sp`. The corners are tt (1.8 V, 25 C), ss (1.6 V, 100 C) and ff (1.95 V, -40 C). CLK, TAP1 and TAP2 are straight ramps of 204 ps (122.5 ps from 20% to 80%). CTRL1 and CTRL2 are ideal sources, except in `ctrl_drive`. Delays are taken from 50% of the input to 50% of the output.
+Every deck in `benches/tclkmux2/` is run from the project root with `python3 benches/corners.py benches/tclkmux2/<deck>.cir <corner>`, which writes the corner deck (models, supply, temperature and one ngspice thread) into `build/benches/tclkmux2/<deck>_<corner>/` and runs ngspice there. The run folder links `pdk` to `$PDK_ROOT/sky130A`, from which the models and the kit's standard cells of `ctrl_drive.cir` are read. The corners are tt (1.8 V, 25 C), ss (1.6 V, 100 C) and ff (1.95 V, -40 C). CLK, TAP1 and TAP2 are straight ramps of 204 ps (122.5 ps from 20% to 80%), set in `benches/stimulus.cir`. CTRL1 and CTRL2 are ideal sources, except in `ctrl_drive.cir`. `delay.cir` and `ctrl_drive.cir` share their sources, loads and measurements (`arcs.cir`, `loads.cir`). `truth.cir` is written with its waveforms by `python3 benches/write_decks.py`. Delays are taken from 50% of the input to 50% of the output.
 
 | Load | Model | Value |
 |---|---|---|
 | FT1, FT2 | capacitor for the windo_clkbuf_4 input | 6.0 fF at every corner |
-| DLY | first two stages of windo_tclkdly_1 (nfet 0.42 um, pfet_01v8_hvt 0.97 um) from the draft netlist | 1.68 fF at tt, 1.63 fF at ss (charge per edge over VDD, `delay`) |
+| DLY | first two stages of windo_tclkdly_1 (nfet 0.42 um, pfet_01v8_hvt 0.97 um) from the draft netlist | 1.68 fF at tt, 1.63 fF at ss (charge per edge over VDD, `delay.cir`) |
 
 windo_clkbuf_4 is not designed yet, so the 6.0 fF is the plan's figure. The kit's sky130_fd_sc_hd__clkbuf_4 has 2.1 fF on its input in its tt Liberty.
 
 ## Truth table
 
-`truth_<corner>.sp` steps one instance through modes 00, 01, 10, 11 and back to 00, 12 ns each. In every mode CLK, TAP1 and TAP2 go high one at a time and then together, and each of DLY, FT1 and FT2 is sampled in five input states and compared with the table. A high must be above 90% of VDD and a low below 10%.
+`truth.cir` steps one instance through modes 00, 01, 10, 11 and back to 00, 12 ns each. In every mode CLK, TAP1 and TAP2 go high one at a time and then together, and each of DLY, FT1 and FT2 is sampled in five input states and compared with the table. A high must be above 90% of VDD and a low below 10%.
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The lowest high sample at ss is FT1 1.3 ns after the switch to mode 00, while th
 
 ## Delays and skew
 
-`delay_<corner>.sp` gives every arc from CLK, TAP1 and TAP2 in each mode that passes it. The skew is the difference between the rise and fall delay as a share of the smaller.
+`delay.cir` gives every arc from CLK, TAP1 and TAP2 in each mode that passes it. The skew is the difference between the rise and fall delay as a share of the smaller.
 
 | Arc | Mode | tt rise / fall (ps) | tt skew | ss rise / fall (ps) | ss skew |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The lowest high sample at ss is FT1 1.3 ns after the switch to mode 00, while th
 | TAP2 to FT2 | 11 | 126.0 / 119.4 | 5.6% | 191.1 / 186.6 | 2.4% |
 | Worst skew | | | 5.6% | | 3.0% |
 
-At ff (`delay_ff.sp`) the worst skew is 9.4%, on CLK to DLY in mode 10.
+At ff (`delay.cir`) the worst skew is 9.4%, on CLK to DLY in mode 10.
 
 CLK reaches FT1 through the same gate in modes 01 and 11, and the two delays differ by less than 0.1 ps at tt and ss. CLK to FT2 is slower in mode 10 than in mode 01 by 4.4 ps (rise) and 5.2 ps (fall) at tt, and by 7.6 ps and 10.9 ps at ss. By reading the netlist, ft2_m1 carries the diffusion of a whole gate (XTAP2) where ft2_m0 has only the 0.42 um pull-up, which accounts for at least part of the difference.
 
@@ -93,9 +93,9 @@ The outputs of the two-gate paths rise more slowly than they fall. From 20% to 8
 
 ## On-resistance
 
-`resistance_<corner>.sp` holds each output 10 mV above its selected input and sweeps the input from 0 V to VDD. The two-gate paths give about twice the single-gate values.
+`resistance.cir` holds each output 10 mV above its selected input and sweeps the input from 0 V to VDD - 10 mV, so the last point has the output at VDD. The two-gate paths give about twice the single-gate values.
 
-| Path | Mode | tt at 0 V / VDD/2 / VDD (kOhm) | ss at 0 V / VDD/2 / VDD (kOhm) |
+| Path | Mode | tt, input at 0 V / VDD/2 / VDD - 10 mV (kOhm) | ss, input at 0 V / VDD/2 / VDD - 10 mV (kOhm) |
 |---|---|---|---|
 | CLK to FT1 | 01 and 11 | 2.3 / 37 / 3.4 | 3.9 / 148 / 4.7 |
 | CLK to DLY | 10 and 11 | 2.3 / 33 / 1.7 | 3.9 / 99 / 2.3 |
@@ -105,8 +105,8 @@ The mid-rail figures are small-signal values with both devices near threshold. D
 
 ## Control drive
 
-In the block, CTRL1 and CTRL2 come from ports, and their driver also sees the coupling described under Sizes. `ctrl_drive_<corner>.sp` repeats the delay bench with each control driven by a sky130_fd_sc_hd__buf_1 that has a static input. The worst skew is 7.1% at tt (CLK to FT1, mode 11) and 8.2% at ss (CLK to DLY, mode 10). On CLK to FT1 the fall becomes the slower edge, with 66.3 ps rising and 71.0 ps falling at tt.
+In the block, CTRL1 and CTRL2 come from ports, and their driver also sees the coupling described under Sizes. `ctrl_drive.cir` repeats the delay bench with each control driven by a sky130_fd_sc_hd__buf_1 that has a static input. The worst skew is 7.1% at tt (CLK to FT1, mode 11) and 8.2% at ss (CLK to DLY, mode 10). On CLK to FT1 the fall becomes the slower edge, with 66.3 ps rising and 71.0 ps falling at tt. At ff the worst skew is 15.9% (CLK to FT1, mode 11, 43.4 ps rising and 50.3 ps falling), against 9.4% with ideal controls.
 
 ## Open points
 
-The DLY load is taken from the draft windo_tclkdly_1 netlist, and `delay` must be run again if its first stage changes. The FT1 and FT2 load is the plan's 6.0 fF, not a designed buffer. The skew row holds only at the middle slew and load. In runs of `delay.cir` with the ramp set to the ends of the characterisation grid (not kept as decks), CLK to DLY reached about 20% at 10 ps and ss and at 1.5 ns and tt, so the Liberty tables will show more skew at the ends of the grid than at its middle.
+The DLY load is taken from the draft windo_tclkdly_1 netlist, and `delay.cir` must be run again if its first stage changes. The FT1 and FT2 load is the plan's 6.0 fF, not a designed buffer. The skew row holds only at the middle slew and load, and with buffer-driven controls the worst skew at ff is 15.9%. In runs of `delay.cir` with the ramp set to the ends of the characterisation grid (not kept as decks), CLK to DLY reached about 20% at 10 ps and ss and at 1.5 ns and tt, so the Liberty tables will show more skew at the ends of the grid than at its middle.
