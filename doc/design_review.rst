@@ -88,7 +88,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - A slice limits file with tt and ss only would be refused, because an analog configuration needs tt and two extremes. Long-channel delay stages tracked the logic path worse across corners than minimum-length ones.
      - medium
      - The slice limits have an ff corner. The delay chain's stage type is chosen so that its corner ratios match the d1 path within 2%, and the tt window is aimed at the middle of the corner spread.
-     - The locked slice.limits.toml has the ff corner. The stage was chosen by benches/tclkdly/chain_ratio_*.sp against the schematic d1 path of benches/tclkdly/slice_d1_*.sp: two series nfet_01v8 under one pfet_01v8_hvt, all at L = 0.15 um, came within 1.7% at ss and 0.1% at ff, where plain minimum inverters missed by 7.0% and 4.3% (windo_tclkdly_1 sizing, Stage type). windo_tclkdly_1 has a fixed footprint of seven positions, two of them spare. The tuning of the taps on the routed block is *open* with the block.
+     - The locked slice.limits.toml has the ff corner. The stage was chosen by runs of benches/tclkdly/chain_ratio.cir at tt, ss and ff against the schematic d1 path of benches/tclkdly/slice_d1.cir: two series nfet_01v8 under one pfet_01v8_hvt, all at L = 0.15 um, came within 1.7% at ss and 0.1% at ff, where plain minimum inverters missed by 7.0% and 4.3% (windo_tclkdly_1 sizing, Stage type). windo_tclkdly_1 has a fixed footprint of seven positions, two of them spare. The tuning of the taps on the routed block is *open* with the block.
    * - L5
      - li1 tracks on the 0.46 by 0.34 um grid already meet the 0.17 um spacing, so a router that ignores li1 spacing can write the same layout and the fault is never caught.
      - medium
@@ -113,17 +113,17 @@ Three cases were raised by reading the plan. Each was run on the sized schematic
      - The CLK arcs and the rise-fall row were taken with all data inputs high. In windo_cdlao22_1 that is the fastest evaluation, because both NAND2 pull-ups drive X (182.9 ps against 228.7 ps for C = D = 1 alone at tt). At ss the all-high skew reads 5.9% while C = D = 1 gives 23.2%.
      - high
      - The CLK and FCLK arcs are taken in the slowest evaluating state, found by simulating every one-stack state side by side. The rise-fall row takes the worst difference over every evaluating state.
-     - The runs benches/sizing/cdlao22_delay_tt.sp and _ss.sp show the case. The characteriser and the cell bench that apply the rule are *open*. Until then the skew row of windo_cdlao22_1 is listed in signoff/pending with the failing schematic figures.
+     - Runs of benches/sizing/cdlao22_delay.cir at tt and ss show the case. The characteriser and the cell bench that apply the rule are *open*. Until then the skew row of windo_cdlao22_1 is listed in signoff/pending with the failing schematic figures.
    * - C2
      - With the later footers held on (mode 00), precharge ripples stage by stage. The third of three windo_dand2f_1 stages fell 373 ps after CLK at ss against 252 ps for one footed stage, and after a 400 ps low phase it was still at 0.54 V. Liberty had no arc for this and nothing checked X before CLK rose.
      - high
      - Precharge-ripple arcs from data falling to X falling, a data check on each cell's own X falling before CLK rises, and a mode-00 run at the signed-off clock with its own row in slice.toml.
-     - benches/sizing/dand2f_chain_tt.sp and _ss.sp show the case. The arcs, the SDC checks and the mode-00 run are *open* with the characteriser and the block.
+     - Runs of benches/sizing/dand2f_chain.cir at tt and ss show the case. The arcs, the SDC checks and the mode-00 run are *open* with the characteriser and the block.
    * - C3
      - The keeper margin of a CDL cell used the NAND2 threshold with the other input at VDD. With both nodes drooping the NAND2 switches higher (0.885 V against 0.818 V at tt).
      - medium
      - Every CDL keeper margin is taken against the tied-input threshold, and against the feedback inverter's if that is higher (R9).
-     - benches/sizing/cdlao22_margin_tt.sp and _ss.sp measure both thresholds and the worst both-node droop (853 mV and 715 mV of margin). The cell bench is *open*.
+     - Runs of benches/sizing/cdlao22_margin.cir at tt and ss measure both thresholds and the worst both-node droop (853 mV and 715 mV of margin). The cell bench is *open*.
 
 Review of the changed rules
 ---------------------------

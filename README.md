@@ -76,7 +76,7 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 | cdl/ | one transistor netlist per cell |
 | magic/ | Magic scripts that write GDS and LEF |
 | mag/, lef/ | released views, copied from build/ by `make release-views` |
-| benches/ | schematic sizing decks of the cells |
+| benches/ | schematic sizing decks of the cells, each run by `python3 benches/corners.py benches/DIR/DECK.cir CORNER` in a run folder under build/benches |
 | signoff/ | signoff configurations, the locked limits files and the pending list |
 | tests/ | the router case suite (tests/cases, written by tests/write_cases.py), its rate gate, planted faults |
 | doc/ | the design review table, the dynamic-timing rules and the sizing reports |
