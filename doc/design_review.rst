@@ -210,7 +210,7 @@ The issues that follow the first four cells were read once, with the project as 
      - Fix
      - Covered by
    * - N4
-     - The committed fault patches hold context lines of the files they change. Once the stick devices take the CDL's instance names, tests/faults/swap_ac_cdlao22.patch no longer applies, and once the router is split into units, router_li1_spacing.patch names a function in a file that no longer holds it. A fault that can't be planted fails, so CI can't be green, and a patch mended by hand could miss the case it was made for.
+     - The committed fault patches hold context lines of the files they change. Once the stick devices take the CDL's instance names, tests/faults/swap_ac_cdlao22.patch no longer applies, and once the router is split into units, router_li1_spacing.patch names a function in a file that no longer holds it. A fault that can't be planted fails, so CI can't be green, and a patch edited only until it applies again could miss the case it was made for.
      - high
      - Every change to a file that a fault patch touches derives that patch again in the same change, and the faults are run again on a clean copy. li1_detour must still break li.3 under the patched router.
      - The patches derived again on the renamed sticks and the split router, and signoff's faults check of signoff/windo.toml and signoff/cases.toml, which plants each patch in a copy in every CI run and must see lvs of windo_cdlao22_1 and drc of li1_detour fail.
