@@ -22,6 +22,12 @@ bool pin_site(const CellLayout& cell, const GridNode& node) {
     return on_track(node.i * kRoutePitchX, y) && y >= 3 * kRoutePitchY && y <= cell.height - 3 * kRoutePitchY;
 }
 
+int not_written(std::ostream& log, const std::string& cell, const std::string& path, const std::string& why) {
+    log << "windo-gen: " << cell << ": " << why << "\n";
+    log << "windo-gen: " << path << " not written\n";
+    return 1;
+}
+
 }  // namespace
 
 CellLayout generate(const Stick& stick, std::vector<std::string>& log, const RouteLimits& limits) {
@@ -99,9 +105,7 @@ int write_cell(const Stick& stick, const std::string& path, std::ostream& log, c
     try {
         placed = place(stick);
     } catch (const std::exception& error) {
-        log << "windo-gen: " << stick.cell << ": " << error.what() << "\n";
-        log << "windo-gen: " << path << " not written\n";
-        return 1;
+        return not_written(log, stick.cell, path, error.what());
     }
     return write_cell(placed, path, log, limits);
 }
@@ -109,31 +113,29 @@ int write_cell(const Stick& stick, const std::string& path, std::ostream& log, c
 int write_cell(const CellLayout& placed, const std::string& path, std::ostream& log, const RouteLimits& limits) {
     std::vector<std::string> lines;
     const std::string& cell = placed.cell;
+    auto flush = [&] {
+        for (const auto& line : lines)
+            log << cell << ": " << line << "\n";
+    };
     try {
         const CellLayout layout = route_cell(placed, lines, limits);
         std::ostringstream text;
         write_mag(layout, text);
-        for (const auto& line : lines)
-            log << cell << ": " << line << "\n";
+        flush();
         std::ofstream file(path);
         file << text.str();
         file.close();
         if (!file)
             throw std::runtime_error("cannot write " + path);
     } catch (const RouteError& error) {
-        for (const auto& line : lines)
-            log << cell << ": " << line << "\n";
+        flush();
         for (const auto& line : error.log())
             log << cell << ": route: " << line << "\n";
-        log << "windo-gen: " << cell << ": " << error.what() << "\n";
         for (const auto& net : error.nets())
             log << "windo-gen: " << cell << ": unrouted net " << net << "\n";
-        log << "windo-gen: " << path << " not written\n";
-        return 1;
+        return not_written(log, cell, path, error.what());
     } catch (const std::exception& error) {
-        log << "windo-gen: " << cell << ": " << error.what() << "\n";
-        log << "windo-gen: " << path << " not written\n";
-        return 1;
+        return not_written(log, cell, path, error.what());
     }
     return 0;
 }
@@ -164,9 +166,7 @@ int generator_main(int argc, char** argv) {
         }
         return write_cell(found->second(), args[2], std::cerr);
     } catch (const std::exception& error) {
-        std::cerr << "windo-gen: " << args[0] << ": " << error.what() << "\n";
-        std::cerr << "windo-gen: " << args[2] << " not written\n";
-        return 1;
+        return not_written(std::cerr, args[0], args[2], error.what());
     }
 }
 
