@@ -10,14 +10,12 @@ int spacing(Layer layer) {
     switch (layer) {
     case Layer::locali: return kLiSpacing;
     case Layer::metal1: return kMet1Spacing;
-    case Layer::metal2: return kMet2Spacing;
     case Layer::viali: return kMconSpacing;
-    case Layer::via1: return kVia1DrawnSpacing;
     default: return 0;
     }
 }
 
-bool is_cut(Layer layer) { return layer == Layer::viali || layer == Layer::via1; }
+bool is_cut(Layer layer) { return layer == Layer::viali; }
 
 bool is_contact(Layer layer) {
     return is_cut(layer) || layer == Layer::ndiffc || layer == Layer::pdiffc || layer == Layer::polycont;

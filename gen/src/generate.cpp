@@ -6,6 +6,7 @@
 
 #include "cell_template.hpp"
 #include "magwriter.hpp"
+#include "pins.hpp"
 #include "place.hpp"
 #include "router.hpp"
 #include "rules.hpp"
@@ -15,12 +16,6 @@ namespace windo {
 using namespace rules;
 
 namespace {
-
-// a pin sits on the kit's li1 track grid, clear of the rails
-bool pin_site(const CellLayout& cell, const GridNode& node) {
-    const int y = node.j * kRoutePitchY;
-    return on_track(node.i * kRoutePitchX, y) && y >= 3 * kRoutePitchY && y <= cell.height - 3 * kRoutePitchY;
-}
 
 int not_written(std::ostream& log, const std::string& cell, const std::string& path, const std::string& why) {
     log << "windo-gen: " << cell << ": " << why << "\n";
@@ -47,29 +42,23 @@ CellLayout route_cell(CellLayout cell, std::vector<std::string>& log, const Rout
     problem.terminals = cell.terminals;
     for (const auto& shape : cell.shapes)
         if (shape.net >= 0 && (shape.layer == Layer::locali || shape.layer == Layer::viali ||
-                               shape.layer == Layer::metal1 || shape.layer == Layer::via1 || shape.layer == Layer::metal2 ||
+                               shape.layer == Layer::metal1 ||
                                shape.layer == Layer::ndiffc || shape.layer == Layer::pdiffc || shape.layer == Layer::polycont))
             problem.fixed.push_back(shape);
 
-    // a port that has no terminal on the track grid is routed to one
-    for (std::size_t n = 0; n < cell.nets.size(); ++n) {
-        if (!cell.needs_pin[n])
-            continue;
-        bool placed = false;
-        for (const auto& terminal : cell.terminals[n])
-            for (const auto& node : terminal.nodes)
-                placed = placed || pin_site(cell, node);
-        if (placed)
-            continue;
-        Terminal pin;
-        pin.what = "pin of " + cell.nets[n];
-        pin.alternatives = true;
-        for (int i = 1; i <= problem.columns; ++i)
-            for (int j = 1; j <= problem.rows; ++j)
-                if (pin_site(cell, GridNode{i, j}))
-                    pin.nodes.push_back(GridNode{i, j});
-        problem.terminals[n].push_back(pin);
-    }
+    // every signal port holds two access nodes of the block router
+    Terminal pin;
+    pin.alternatives = true;
+    pin.pin = true;
+    for (int i = 1; i <= problem.columns; ++i)
+        for (int j = 1; j <= problem.rows; ++j)
+            if (access_node(cell.width, cell.height, GridNode{i, j}))
+                pin.nodes.push_back(GridNode{i, j});
+    for (std::size_t n = 0; n < cell.nets.size(); ++n)
+        if (cell.needs_pin[n]) {
+            pin.what = "pin of " + cell.nets[n];
+            problem.terminals[n].push_back(pin);
+        }
 
     const RouteResult routes = route(problem, limits);
     for (const auto& line : routes.log)
@@ -83,19 +72,16 @@ CellLayout route_cell(CellLayout cell, std::vector<std::string>& log, const Rout
     for (std::size_t n = 0; n < cell.nets.size(); ++n) {
         if (!cell.needs_pin[n])
             continue;
-        const GridNode* site = nullptr;
-        for (const auto& terminal : cell.terminals[n])
-            for (const auto& node : terminal.nodes)
-                if (!site && pin_site(cell, node))
-                    site = &node;
-        if (!site && n < routes.nodes.size())
-            for (const auto& step : routes.nodes[n])
-                if (!site && step.layer == li && pin_site(cell, step.node))
-                    site = &step.node;
-        if (!site)
-            throw RouteError("router: port " + cell.nets[n] + " has no pin on the track grid", {cell.nets[n]});
-        const Rect pin = Rect::centred(site->i * kRoutePitchX, site->j * kRoutePitchY, kLiWidth, kLiWidth);
+        if (n >= routes.access.size() || routes.access[n].size() != 2)
+            throw RouteError("router: port " + cell.nets[n] + " has no two access points", {cell.nets[n]});
+        const auto& access = routes.access[n];
+        const Rect pin = Rect::centred(access[0].i * kRoutePitchX, access[0].j * kRoutePitchY, kLiWidth, kLiWidth);
         cell.labels.push_back(port_label(cell, cell.nets[n], Layer::locali, pin));
+        std::ostringstream line;
+        line << "pin: " << cell.nets[n];
+        for (const auto& node : access)
+            line << " (" << node.i * kRoutePitchX << ", " << node.j * kRoutePitchY << ")";
+        log.push_back(line.str());
     }
     return cell;
 }

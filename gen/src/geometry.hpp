@@ -22,8 +22,6 @@ enum class Layer {
     locali,
     viali,      // mcon
     metal1,
-    via1,
-    metal2,
     count
 };
 

@@ -15,12 +15,14 @@ struct GridNode {
     bool operator<(const GridNode& o) const { return i < o.i || (i == o.i && j < o.j); }
 };
 
-// one place a net must be joined at; reaching any of its nodes is enough. The nodes of a pad
+// One place a net must be joined at; reaching any of its nodes is enough. The nodes of a pad
 // are one piece of metal already, while alternatives are separate places of which one is taken.
+// A pin lists the access nodes of the cell, and the net must hold two of them on li1.
 struct Terminal {
     std::vector<GridNode> nodes;
     std::string what;
     bool alternatives = false;
+    bool pin = false;
 };
 
 struct Port {

@@ -101,8 +101,7 @@ void write_mag(const CellLayout& cell, std::ostream& out) {
         {{Layer::nwell, Layer::pwell}, {}},
         {{Layer::ndiffc, Layer::pdiffc, Layer::polycont, Layer::nmos, Layer::pmoshvt, Layer::ndiff, Layer::pdiff, Layer::poly}, {}},
         {{Layer::viali, Layer::locali}, {Layer::ndiffc, Layer::pdiffc, Layer::polycont}},
-        {{Layer::via1, Layer::metal1}, {Layer::viali}},
-        {{Layer::metal2}, {Layer::via1}},
+        {{Layer::metal1}, {Layer::viali}},
     };
 
     std::map<Layer, std::vector<Rect>> tiles;
@@ -148,7 +147,7 @@ void write_mag(const CellLayout& cell, std::ostream& out) {
     out << "timestamp " << kTimestamp << "\n";
     const std::vector<Layer> order = {Layer::nwell,  Layer::pwell,    Layer::nmos,   Layer::pmoshvt, Layer::ndiff,
                                       Layer::pdiff,  Layer::ndiffc,   Layer::pdiffc, Layer::poly,    Layer::polycont,
-                                      Layer::locali, Layer::viali,    Layer::metal1, Layer::via1,    Layer::metal2};
+                                      Layer::locali, Layer::viali,    Layer::metal1};
     for (Layer layer : order) {
         const auto& list = tiles[layer];
         if (list.empty())

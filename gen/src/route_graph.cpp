@@ -12,9 +12,9 @@ using namespace rules;
 
 namespace {
 
-Layer drawn_layer(int layer) { return layer == li ? Layer::locali : layer == m1 ? Layer::metal1 : Layer::metal2; }
+Layer drawn_layer(int layer) { return layer == li ? Layer::locali : Layer::metal1; }
 
-int wire_width(int layer) { return layer == li ? kLiWidth : layer == m1 ? kMet1Width : kMet2Width; }
+int wire_width(int layer) { return layer == li ? kLiWidth : kMet1Width; }
 
 Rect node_square(int layer, const GridNode& node) {
     const int w = wire_width(layer);
@@ -76,8 +76,6 @@ RouteGraph::RouteGraph(int column_count, int row_count)
             // up starts a fresh run; down needs a full one
             add(vertex(li, i, j), vertex(m1, i, j, 0), EdgeKind::via, li);
             add(vertex(m1, i, j, kViaRun), vertex(li, i, j), EdgeKind::via, li);
-            add(vertex(m1, i, j, kViaRun), vertex(m2, i, j, 0), EdgeKind::via, m1);
-            add(vertex(m2, i, j, kViaRun), vertex(m1, i, j, 0), EdgeKind::via, m1);
         }
     for (int i = 1; i <= columns; ++i)
         for (int j = 1; j <= rows; ++j)
@@ -97,18 +95,13 @@ std::vector<Shape> edge_shapes(const RouteGraph& graph, int e, int net) {
         const RouteStep a = graph.step(info.a);
         const int x = a.node.i * kRoutePitchX;
         const int y = a.node.j * kRoutePitchY;
-        if (info.layer == li) {
-            shapes.push_back(Shape{Layer::viali, Rect::centred(x, y, kMcon, kMcon), net});
-            shapes.push_back(Shape{Layer::locali, node_square(li, a.node), net});
-            const int pad = kMcon + 2 * kMet1EncloseMconOneWay;
-            shapes.push_back(Shape{Layer::metal1, Rect::centred(x, y, pad, pad), net});
-        } else {
-            shapes.push_back(Shape{Layer::via1, Rect::centred(x, y, kVia1Drawn, kVia1Drawn), net});
-            const int pad1 = kVia1Drawn + 2 * kMet1EncloseVia1OneWay;
-            const int pad2 = kVia1Drawn + 2 * kMet2EncloseVia1OneWay;
-            shapes.push_back(Shape{Layer::metal1, Rect::centred(x, y, pad1, pad1), net});
-            shapes.push_back(Shape{Layer::metal2, Rect::centred(x, y, pad2, pad2), net});
-        }
+        shapes.push_back(Shape{Layer::viali, Rect::centred(x, y, kMcon, kMcon), net});
+        shapes.push_back(Shape{Layer::locali, node_square(li, a.node), net});
+        // wide across and short along the rows, as the kit's L1M1 via, so met1 on the next
+        // track above or below keeps its spacing
+        shapes.push_back(Shape{Layer::metal1,
+                               Rect::centred(x, y, kMcon + 2 * kMet1EncloseMconOneWay, kMcon + 2 * kMet1EncloseMcon),
+                               net});
     }
     return shapes;
 }

@@ -87,9 +87,11 @@ int self_clash(const RouteGraph& graph, const DrawnShapes& drawn, const RoutedNe
     for (std::size_t b = 0; b < mine.size(); ++b) {
         if (!is_cut(mine[b].layer))
             continue;
+        // of two cuts of the path that come too near, the earlier is barred, because the later
+        // may be the only way down onto the terminal
         for (std::size_t a = 0; a < b; ++a)
             if (clash(mine[b], mine[a]))
-                return edge_of[b];
+                return edge_of[a];
         for (const Shape* other : before)
             if (clash(mine[b], *other))
                 return edge_of[b];
@@ -97,7 +99,7 @@ int self_clash(const RouteGraph& graph, const DrawnShapes& drawn, const RoutedNe
 
     // Pieces of one net that do not touch through their own layer are separate shapes to
     // DRC and keep the full spacing, corners included, like two nets.
-    for (Layer layer : {Layer::locali, Layer::metal1, Layer::metal2}) {
+    for (Layer layer : {Layer::locali, Layer::metal1}) {
         std::vector<const Shape*> pieces;
         for (const Shape* other : before)
             if (other->layer == layer)
@@ -148,7 +150,7 @@ void fill_metal_notches(const RouteProblem& problem, const DrawnShapes& drawn, R
                         const std::vector<std::string>& log) {
     auto& owned = routed.shapes;
     for (std::size_t n = 0; n < owned.size(); ++n)
-        for (Layer layer : {Layer::metal1, Layer::metal2}) {
+        for (Layer layer : {Layer::metal1}) {
             Rect box;
             if (!bounds(owned[n], layer, box))
                 continue;
@@ -167,6 +169,12 @@ void fill_metal_notches(const RouteProblem& problem, const DrawnShapes& drawn, R
                         throw RouteError("router: filling a notch of " + problem.nets[n] + " comes near " +
                                              problem.nets[shape.net],
                                          {problem.nets[n]}, log);
+                for (std::size_t other = 0; other < routed.keepout.size(); ++other)
+                    for (const auto& keep : routed.keepout[other])
+                        if (int(other) != int(n) && clash(fill, keep))
+                            throw RouteError("router: filling a notch of " + problem.nets[n] +
+                                                 " comes near a pin access point of " + problem.nets[other],
+                                             {problem.nets[n]}, log);
                 owned[n].push_back(fill);
             }
         }

@@ -19,8 +19,8 @@ bool inside_cell(const Shape& shape, int width) {
 
 long step_cost(const EdgeInfo& info) {
     if (info.kind == EdgeKind::wire)
-        return info.layer == li ? kCostLiStep : info.layer == m1 ? kCostMet1Step + kCostMet1InCell : kCostMet2Step;
-    return info.layer == li ? kCostMcon : kCostVia1;
+        return info.layer == li ? kCostLiStep : kCostMet1Step + kCostMet1InCell;
+    return kCostMcon;
 }
 
 const FixedPart& fixed_part(FixedParts& fixed, const RouteGraph& graph, const DrawnShapes& drawn, int width,
@@ -51,7 +51,7 @@ const FixedPart& fixed_part(FixedParts& fixed, const RouteGraph& graph, const Dr
             for (const auto& other : drawn.by_layer[int(shape.layer)])
                 nearby.push_back(&other);
             if (is_cut(shape.layer))
-                for (Layer contact : {Layer::viali, Layer::via1, Layer::ndiffc, Layer::pdiffc, Layer::polycont})
+                for (Layer contact : {Layer::viali, Layer::ndiffc, Layer::pdiffc, Layer::polycont})
                     if (contact != shape.layer)
                         for (const auto& other : drawn.by_layer[int(contact)])
                             nearby.push_back(&other);
@@ -93,13 +93,18 @@ Prices price(const RouteProblem& problem, const RouteGraph& graph, const DrawnSh
         const int j = std::clamp(y / bucket + 1, 0, down - 1);
         return std::make_pair(i, j);
     };
-    for (const auto& shapes : routed.shapes)
-        for (const auto& other : shapes) {
-            const auto [i0, j0] = cell_of(other.rect.x0, other.rect.y0);
-            const auto [i1, j1] = cell_of(other.rect.x1, other.rect.y1);
-            for (int i = i0; i <= i1; ++i)
-                for (int j = j0; j <= j1; ++j)
-                    buckets[std::size_t(j) * across + i].push_back(&other);
+    // other nets' pin access points cost a conflict, as their routed shapes do
+    for (std::size_t owner = 0; owner < routed.shapes.size(); ++owner)
+        for (const auto* list : {&routed.shapes[owner], &routed.keepout[owner]}) {
+            if (list == &routed.keepout[owner] && int(owner) == net)
+                continue;
+            for (const auto& other : *list) {
+                const auto [i0, j0] = cell_of(other.rect.x0, other.rect.y0);
+                const auto [i1, j1] = cell_of(other.rect.x1, other.rect.y1);
+                for (int i = i0; i <= i1; ++i)
+                    for (int j = j0; j <= j1; ++j)
+                        buckets[std::size_t(j) * across + i].push_back(&other);
+            }
         }
 
     std::vector<const Shape*> nearby;

@@ -10,6 +10,7 @@
 #include <boost/property_map/function_property_map.hpp>
 
 #include "clearance.hpp"
+#include "pins.hpp"
 #include "route_notch.hpp"
 #include "route_price.hpp"
 #include "rules.hpp"
@@ -25,7 +26,7 @@ struct Found {
 };
 struct OutOfExpansions {};
 
-std::string join(const std::vector<std::string>& names) {
+std::string join_names(const std::vector<std::string>& names) {
     std::string text;
     for (const auto& name : names)
         text += (text.empty() ? "" : ", ") + name;
@@ -101,6 +102,8 @@ public:
             for (int n : queue) {
                 routed_.shapes[n].clear();
                 routed_.paths[n].clear();
+                routed_.access[n].clear();
+                routed_.keepout[n].clear();
                 if (!route_net(n))
                     failed.push_back(problem_.nets[n]);
             }
@@ -109,7 +112,7 @@ public:
                 for (const auto& line : result_.log)
                     if (line.rfind("net ", 0) == 0)
                         why += "; " + line;
-                throw RouteError("router: no path for " + join(failed) + why, failed, result_.log);
+                throw RouteError("router: no path for " + join_names(failed) + why, failed, result_.log);
             }
             const auto conflicted = conflicts();
             std::ostringstream line;
@@ -125,7 +128,7 @@ public:
             std::vector<std::string> names;
             for (int n : queue)
                 names.push_back(problem_.nets[n]);
-            throw RouteError("router: " + join(names) + " still in conflict after " + std::to_string(limits_.passes) +
+            throw RouteError("router: " + join_names(names) + " still in conflict after " + std::to_string(limits_.passes) +
                                  " passes",
                              names, result_.log);
         }
@@ -213,6 +216,117 @@ private:
         return true;
     }
 
+    // One connection from the net's tree to the terminal, priced afresh. A path that clashes with
+    // its own net is barred at the edge that clashed and searched again. Returns the node reached.
+    bool join(int net, const Terminal& terminal, std::set<int>& tree, GridNode& reached) {
+        auto& paths = routed_.paths[net];
+        std::vector<int> path_edges;
+        long cost = 0;
+        bool ok = false;
+        std::string why = "every way is blocked by drawn shapes";
+        Prices prices = price(problem_, graph_, drawn_, routed_, fixed_, net, tree);
+        for (int attempt = 0; attempt < kSelfClashRetries; ++attempt) {
+            if (!connect(net, prices, terminal, path_edges, cost)) {
+                if (attempt > 0)
+                    why = "each way left a notch or crowded its own contacts";
+                break;
+            }
+            const int bad = self_clash(graph_, drawn_, routed_, path_edges, net);
+            if (bad < 0) {
+                ok = true;
+                break;
+            }
+            for (int e : graph_.geo_edges[graph_.geo_of[bad]])
+                prices.allowed[e] = 0;
+            why = "each of " + std::to_string(kSelfClashRetries) + " ways left a notch or crowded its own contacts";
+        }
+        if (!ok) {
+            result_.log.push_back("net " + problem_.nets[net] + ": no path to " + terminal.what + " (" + why + ")");
+            return false;
+        }
+
+        // the path joins the tree
+        result_.cost += cost;
+        for (int e : path_edges) {
+            for (const auto& shape : edge_shapes(graph_, e, net))
+                routed_.shapes[net].push_back(shape);
+            const EdgeInfo& info = graph_.edges[e];
+            for (Vertex v : {info.a, info.b}) {
+                if (!tree.count(graph_.key_of(v))) {
+                    tree.insert(graph_.key_of(v));
+                    paths.push_back(graph_.step(v));
+                }
+            }
+        }
+        reached = path_edges.empty() ? terminal.nodes.front() : graph_.step(graph_.edges[path_edges.back()].b).node;
+        if (!terminal.alternatives)
+            for (const auto& node : terminal.nodes) {
+                const int v = graph_.key(li, node.i, node.j);
+                if (!tree.count(v)) {
+                    tree.insert(v);
+                    paths.push_back(RouteStep{li, node});
+                }
+            }
+        return true;
+    }
+
+    // other nets' routed shapes and access points that a via at the node would come near
+    int crowding(int net, const GridNode& node) const {
+        int count = 0;
+        for (const auto& keep : access_keepout(node, net))
+            for (std::size_t other = 0; other < routed_.shapes.size(); ++other) {
+                if (int(other) == net)
+                    continue;
+                for (const auto* list : {&routed_.shapes[other], &routed_.keepout[other]})
+                    for (const auto& shape : *list)
+                        count += clash(keep, shape) ? 1 : 0;
+            }
+        return count;
+    }
+
+    // a via at the node would come near another pin's access point
+    bool claimed(int net, const GridNode& node) const {
+        for (const auto& keep : access_keepout(node, net))
+            for (std::size_t other = 0; other < routed_.keepout.size(); ++other)
+                for (const auto& theirs : routed_.keepout[other])
+                    if (int(other) != net && clash(keep, theirs))
+                        return true;
+        return false;
+    }
+
+    // A pin is joined last: the tree's li1 must hold two access nodes that no other pin has
+    // claimed, and the two that crowd other nets least are kept clear of their metal.
+    bool join_pin(int net, const Terminal& pin, std::set<int>& tree) {
+        std::vector<GridNode> held;
+        for (const auto& node : pin.nodes)
+            if (tree.count(graph_.key(li, node.i, node.j)) && !claimed(net, node))
+                held.push_back(node);
+        while (held.size() < 2) {
+            Terminal rest = pin;
+            rest.nodes.clear();
+            for (const auto& node : pin.nodes)
+                if (!tree.count(graph_.key(li, node.i, node.j)) && !claimed(net, node))
+                    rest.nodes.push_back(node);
+            GridNode reached;
+            if (rest.nodes.empty()) {
+                result_.log.push_back("net " + problem_.nets[net] + ": no free access node for " + pin.what);
+                return false;
+            }
+            if (!join(net, rest, tree, reached))
+                return false;
+            held.push_back(reached);
+        }
+        std::stable_sort(held.begin(), held.end(), [&](const GridNode& a, const GridNode& b) {
+            return crowding(net, a) < crowding(net, b);
+        });
+        held.resize(2);
+        routed_.access[net] = held;
+        for (const auto& node : held)
+            for (const auto& shape : access_keepout(node, net))
+                routed_.keepout[net].push_back(shape);
+        return true;
+    }
+
     bool route_net(int net) {
         const auto& terminals = problem_.terminals[net];
         auto& paths = routed_.paths[net];
@@ -233,7 +347,13 @@ private:
 
         std::vector<bool> joined(terminals.size(), false);
         joined[seed] = true;
-        for (std::size_t count = 1; count < terminals.size(); ++count) {
+        const Terminal* pin = nullptr;
+        for (std::size_t t = 0; t < terminals.size(); ++t)
+            if (terminals[t].pin) {
+                pin = &terminals[t];
+                joined[t] = true;
+            }
+        for (;;) {
             // nearest terminal first, ties by listed order
             int next = -1;
             long best = LONG_MAX;
@@ -253,80 +373,54 @@ private:
                     next = int(t);
                 }
             }
+            if (next < 0)
+                break;
             const Terminal& terminal = terminals[next];
             bool already = false;
             for (const auto& node : terminal.nodes)
                 already = already || tree.count(graph_.key(li, node.i, node.j));
             joined[next] = true;
-            if (already)
-                continue;
-
-            // a path that clashes with its own net is barred at the edge that clashed, and searched again
-            std::vector<int> path_edges;
-            long cost = 0;
-            bool ok = false;
-            std::string why = "every way is blocked by drawn shapes";
-            Prices prices = price(problem_, graph_, drawn_, routed_, fixed_, net, tree);
-            for (int attempt = 0; attempt < kSelfClashRetries; ++attempt) {
-                if (!connect(net, prices, terminal, path_edges, cost)) {
-                    if (attempt > 0)
-                        why = "each way left a notch or crowded its own contacts";
-                    break;
-                }
-                const int bad = self_clash(graph_, drawn_, routed_, path_edges, net);
-                if (bad < 0) {
-                    ok = true;
-                    break;
-                }
-                for (int e : graph_.geo_edges[graph_.geo_of[bad]])
-                    prices.allowed[e] = 0;
-                why = "each of " + std::to_string(kSelfClashRetries) + " ways left a notch or crowded its own contacts";
-            }
-            if (!ok) {
-                result_.log.push_back("net " + problem_.nets[net] + ": no path to " + terminal.what + " (" + why + ")");
+            GridNode reached;
+            if (!already && !join(net, terminal, tree, reached))
                 return false;
-            }
-
-            // the path joins the tree
-            result_.cost += cost;
-            for (int e : path_edges) {
-                for (const auto& shape : edge_shapes(graph_, e, net))
-                    routed_.shapes[net].push_back(shape);
-                const EdgeInfo& info = graph_.edges[e];
-                for (Vertex v : {info.a, info.b}) {
-                    if (!tree.count(graph_.key_of(v))) {
-                        tree.insert(graph_.key_of(v));
-                        paths.push_back(graph_.step(v));
-                    }
-                }
-            }
-            if (!terminal.alternatives)
-                for (const auto& node : terminal.nodes) {
-                    const int v = graph_.key(li, node.i, node.j);
-                    if (!tree.count(v)) {
-                        tree.insert(v);
-                        paths.push_back(RouteStep{li, node});
-                    }
-                }
         }
         // wires on single nodes (a lone terminal node joined by nothing else) need no shape
-        return true;
+        return !pin || join_pin(net, *pin, tree);
     }
 
-    // nets whose routed shapes clash with another net's routed shapes
+    // nets whose routed shapes clash with another net's routed shapes or pin access points
     std::vector<int> conflicts() {
         const auto& owned = routed_.shapes;
+        const auto& kept = routed_.keepout;
         std::set<int> bad;
         for (std::size_t a = 0; a < owned.size(); ++a)
-            for (std::size_t b = a + 1; b < owned.size(); ++b)
-                for (const auto& sa : owned[a])
+            for (std::size_t b = 0; b < owned.size(); ++b) {
+                if (a == b)
+                    continue;
+                if (a < b)
+                    for (const auto& sa : owned[a])
+                        for (const auto& sb : owned[b])
+                            if (clash(sa, sb)) {
+                                bad.insert(int(a));
+                                bad.insert(int(b));
+                                mark_history(sa);
+                                mark_history(sb);
+                            }
+                for (const auto& keep : kept[a]) {
                     for (const auto& sb : owned[b])
-                        if (clash(sa, sb)) {
+                        if (clash(keep, sb)) {
                             bad.insert(int(a));
                             bad.insert(int(b));
-                            mark_history(sa);
                             mark_history(sb);
                         }
+                    if (a < b)
+                        for (const auto& other : kept[b])
+                            if (clash(keep, other)) {
+                                bad.insert(int(a));
+                                bad.insert(int(b));
+                            }
+                }
+            }
         return std::vector<int>(bad.begin(), bad.end());
     }
 

@@ -21,6 +21,8 @@ struct DrawnShapes {
 struct RoutedNets {
     std::vector<std::vector<Shape>> shapes;
     std::vector<std::vector<RouteStep>> paths;   // every node a net occupies
+    std::vector<std::vector<GridNode>> access;   // a pin's two access nodes
+    std::vector<std::vector<Shape>> keepout;     // their via landings and cuts, never drawn
     std::vector<long> history;                   // per geometry, conflicts seen there
 };
 

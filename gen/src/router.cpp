@@ -1,5 +1,7 @@
 #include "router.hpp"
 
+#include <algorithm>
+
 #include "route_graph.hpp"
 #include "route_notch.hpp"
 #include "route_search.hpp"
@@ -35,6 +37,9 @@ void validate(const RouteProblem& problem) {
             if (terminal.nodes.empty())
                 throw RouteError("router: net " + problem.nets[n] + " has a terminal with no node (" + terminal.what + ")",
                                  {problem.nets[n]});
+            if (terminal.pin && !terminal.alternatives)
+                throw RouteError("router: the pin of net " + problem.nets[n] + " is not a set of alternatives",
+                                 {problem.nets[n]});
             for (const auto& node : terminal.nodes)
                 if (node.i < 1 || node.i > problem.columns || node.j < 1 || node.j > problem.rows)
                     throw RouteError("router: net " + problem.nets[n] + " has a terminal outside the grid at (" +
@@ -53,6 +58,8 @@ RouteResult route(const RouteProblem& problem, const RouteLimits& limits) {
     RoutedNets routed;
     routed.shapes.assign(problem.nets.size(), {});
     routed.paths.assign(problem.nets.size(), {});
+    routed.access.assign(problem.nets.size(), {});
+    routed.keepout.assign(problem.nets.size(), {});
     routed.history.assign(graph.geo_edges.size(), 0);
 
     RouteResult result;
@@ -62,6 +69,11 @@ RouteResult route(const RouteProblem& problem, const RouteLimits& limits) {
         for (const auto& shape : routed.shapes[n])
             result.shapes.push_back(shape);
         result.nodes.push_back(routed.paths[n]);
+        result.access.push_back(routed.access[n]);
+        const auto on_met1 = std::count_if(routed.paths[n].begin(), routed.paths[n].end(),
+                                           [](const RouteStep& step) { return step.layer == m1; });
+        if (on_met1 > 0)
+            result.log.push_back("net " + problem.nets[n] + " takes met1 at " + std::to_string(on_met1) + " nodes");
     }
     return result;
 }

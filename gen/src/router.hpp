@@ -20,8 +20,8 @@ private:
     std::vector<std::string> log_;
 };
 
-// routing layers, bottom up
-enum RouteLayer { li = 0, m1 = 1, m2 = 2, route_layers = 3 };
+// routing layers, bottom up; a cell holds no met2, so the block router keeps every met2 track over it
+enum RouteLayer { li = 0, m1 = 1, route_layers = 2 };
 
 struct RouteProblem {
     int columns = 0;      // grid nodes i = 1 .. columns
@@ -41,6 +41,7 @@ struct RouteStep {
 struct RouteResult {
     std::vector<Shape> shapes;                       // new wires, contacts and vias
     std::vector<std::vector<RouteStep>> nodes;       // per net, every node it occupies
+    std::vector<std::vector<GridNode>> access;       // per net, the two access nodes of its pin
     long cost = 0;
     int passes = 0;
     long expansions = 0;                             // the most that one connection needed

@@ -82,23 +82,18 @@ constexpr int kMcon = 170;               // ct.1
 constexpr int kMconSpacing = 190;        // ct.2
 constexpr int kMet1Width = 140;          // met1.1
 constexpr int kMet1Spacing = 140;        // met1.2
+constexpr int kMet1EncloseMcon = 30;     // met1.4
 constexpr int kMet1EncloseMconOneWay = 60; // met1.5
 
-// via1 and met2, as Magic draws via1 (cut plus via.4a on each side)
-constexpr int kVia1Drawn = 260;          // via.1a plus two via.4a
-constexpr int kVia1DrawnSpacing = 60;    // via.2 less two via.4a
-constexpr int kMet1EncloseVia1OneWay = 30;  // via.5a less via.4a
-constexpr int kMet2Width = 140;          // met2.1
-constexpr int kMet2Spacing = 140;        // met2.2
-constexpr int kMet2EncloseVia1OneWay = 30;  // met2.5 less met2.4
+// the block router's via onto a li1 pin (L1M1_PR of the sky130hd technology LEF)
+constexpr int kAccessLandingX = 290;
+constexpr int kAccessLandingY = 230;
 
 // router costs, in arbitrary units per step
 constexpr int kCostLiStep = 10;
 constexpr int kCostMet1Step = 14;
-constexpr int kCostMet2Step = 60;
-constexpr int kCostMcon = 60;
-constexpr int kCostVia1 = 2000;
-constexpr int kCostMet1InCell = 10;      // penalty per met1 node, so li1 is used first
+constexpr int kCostMcon = 300;
+constexpr int kCostMet1InCell = 200;     // per met1 step, so met1 is taken only where li1 can't reach
 constexpr int kCostNearOtherNet = 6;     // a node one spacing halo from another net's shape
 constexpr int kCostNotch = 5000;        // a gap to the net's own metal that the path does not fill
 constexpr int kCostConflict = 2000;      // a node that breaks spacing to another routed net

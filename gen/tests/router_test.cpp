@@ -97,7 +97,6 @@ BOOST_AUTO_TEST_CASE(crossing_nets_reported_by_name_after_the_passes) {
     problem.nets = {"east", "north", "cover"};
     const Rect all{0, 0, problem.width, problem.height};
     problem.fixed.push_back(Shape{Layer::metal1, all, 2});
-    problem.fixed.push_back(Shape{Layer::metal2, all, 2});
     problem.terminals = {{at({GridNode{1, 3}}, "west end"), at({GridNode{5, 3}}, "east end")},
                          {at({GridNode{3, 1}}, "south end"), at({GridNode{3, 5}}, "north end")},
                          {}};
@@ -161,7 +160,7 @@ BOOST_AUTO_TEST_CASE(walled_terminal_names_its_net) {
 BOOST_AUTO_TEST_CASE(clash_at_the_spacing) {
     const Rect a{0, 0, 170, 170};
     auto beside = [&](int gap) { return Rect{170 + gap, 0, 340 + gap, 170}; };
-    for (Layer layer : {Layer::locali, Layer::metal1, Layer::metal2}) {
+    for (Layer layer : {Layer::locali, Layer::metal1}) {
         const int rule = spacing(layer);
         BOOST_CHECK(!clash(Shape{layer, a, 0}, Shape{layer, beside(rule), 1}));
         BOOST_CHECK(clash(Shape{layer, a, 0}, Shape{layer, beside(rule - 5), 1}));
@@ -207,8 +206,8 @@ BOOST_AUTO_TEST_CASE(graph_vertices_and_geometries) {
                     BOOST_CHECK_EQUAL(s.layer, layer);
                     BOOST_CHECK(s.node == (GridNode{i, j}));
                 }
-    // per layer 4 wires along the rows and 3 across, and two vias per node
-    BOOST_CHECK_EQUAL(graph.geo_edges.size(), std::size_t(3 * (3 + 4) + 2 * 6));
+    // per layer 4 wires along the rows and 3 across, and one via per node
+    BOOST_CHECK_EQUAL(graph.geo_edges.size(), std::size_t(2 * (3 + 4) + 6));
     for (const auto& edges : graph.geo_edges)
         for (int e : edges)
             BOOST_CHECK(edge_shapes(graph, e, 0).front().rect == edge_shapes(graph, edges.front(), 0).front().rect);

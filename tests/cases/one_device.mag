@@ -39,8 +39,11 @@ rect 75 51 109 68
 rect 29 85 75 102
 rect 29 102 109 119
 rect 167 102 201 119
+rect 75 119 109 153
+rect 29 153 109 187
 rect 105 221 121 255
 rect 155 221 171 255
+rect 121 255 155 323
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
