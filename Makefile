@@ -30,7 +30,7 @@ MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDSS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
 
-.PHONY: all deps gen views cases release-views test check clean
+.PHONY: all deps gen views cases release-views test pin-access check clean
 
 all: deps views
 
@@ -89,7 +89,10 @@ test: $(GEN)
 	cd $(BUILD)/gen && ctest --output-on-failure
 	$(PYTEST) -q tests
 
-check: views cases test
+pin-access: views
+	python3 tests/pin_access.py $(LEFS)
+
+check: views cases test pin-access
 	signoff run signoff/windo.toml
 	signoff run signoff/cases.toml
 	python3 tests/case_rate.py --report $(BUILD)/signoff/cases/report.json --logs $(BUILD)/cases/logs tests/cases

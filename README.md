@@ -85,6 +85,8 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 
 `.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs must fail) and router_li1_spacing (drc of li1_detour must fail) in copies of the project.
 
+`make check` also runs the pin-access test, `python3 tests/pin_access.py` on every built LEF. It places each cell in OpenROAD on sky130hd rows and tracks in all four orientations, at each of the 17 phases of the site against the met1 tracks and between two kit inverters, and runs the detailed router's pin access. A cell fails when a signal pin of any instance has fewer than two access points, or on any OpenROAD error or warning other than DRT-0349, which the platform's technology LEF raises on every run. The log and report of each cell are kept in build/pin_access/CELL.
+
 The generator is compiled through ccache, keyed on paths relative to the checkout and blind to the locale, with its cache in build/ccache. signoff copies build/ with the project, so a fault build recompiles only the file its patch touches (the stick, or gen/src/clearance.cpp) and relinks. Each fault run held to one core with `taskset -c 1` took 218 s (swap_ac_cdlao22) and 211 s (router_li1_spacing) on f317c8a, where the copy compiled the generator from scratch, and 65 s and 37 s with the cache.
 
 A run of `.ci/run` on a fresh clone, with an empty HOME and held to 2 cores with `taskset -c 0,1`, took 325 s of wall time on 2026-12-20, of which signoff's two fault runs took 44 s and 24 s beside its other checks. The run before the compiler cache took 555 s.
