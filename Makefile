@@ -10,7 +10,7 @@ BUILD := build
 GEN := $(BUILD)/gen/windo-gen
 CELLS := $(sort $(basename $(notdir $(wildcard sticks/*.cpp))))
 APT_PACKAGES := cmake g++ make libboost-graph-dev ccache python3-pytest
-TOOLS := magic ngspice signoff
+TOOLS := magic ngspice openroad signoff
 # pytest comes from apt, so the tests run on the system Python that apt serves
 PYTEST := /usr/bin/python3 -m pytest
 

@@ -93,7 +93,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - li1 tracks on the 0.46 by 0.34 um grid already meet the 0.17 um spacing, so a router that ignores li1 spacing can write the same layout and the fault is never caught.
      - medium
      - The case li1_detour forces a detour past another net's contact landing, and router_li1_spacing names its drc item.
-     - tests/write_cases.py writes li1_detour into tests/cases beside the random cases: a nand2 beside a nor2 of the same two inputs, whose nor2 output would run one track from the nand2's ground contact. It was chosen among small random cases as one on which a copy of the router with li1 spacing ignored broke li.3 in Magic's DRC while the clean router passed (the first such case found was discarded when the router's costs changed and the patched router no longer broke it). In CI, the fault router_li1_spacing of signoff/cases.toml plants that change in gen/src/clearance.cpp, the unit that now holds the router's spacing per layer, and must fail drc:li1_detour.
+     - tests/write_cases.py writes li1_detour into tests/cases beside the random cases: a nand2 beside a nor2 of the same two inputs, whose nor2 output would run one track from the nand2's ground contact. It was chosen among small random cases as one on which a copy of the router with li1 spacing ignored broke li.3 in Magic's DRC while the clean router passed. Since the router lost met2 and gained pin access points, the patched router no longer writes li1_detour at all, and of the 20 cases it writes only case01, case02 and case03, of which case01 and case02 break li.3 in Magic's DRC. The fault router_li1_spacing of signoff/cases.toml plants the change in gen/src/clearance.cpp, the unit that holds the router's spacing per layer, and must fail drc:case01, which the clean router passes.
 
 Cases from the second reading of the plan
 -----------------------------------------
@@ -212,5 +212,10 @@ The issues that follow the first four cells were read once, with the project as 
    * - N4
      - The committed fault patches hold context lines of the files they change. Once the stick devices take the CDL's instance names, tests/faults/swap_ac_cdlao22.patch no longer applies, and once the router is split into units, router_li1_spacing.patch names a function in a file that no longer holds it. A fault that can't be planted fails, so CI can't be green, and a patch edited only until it applies again could miss the case it was made for.
      - high
-     - Every change to a file that a fault patch touches derives that patch again in the same change, and the faults are run again on a clean copy. li1_detour must still break li.3 under the patched router.
-     - The patches derived again on the renamed sticks and the split router, and signoff's faults check of signoff/windo.toml and signoff/cases.toml, which plants each patch in a copy in every CI run and must see lvs of windo_cdlao22_1 and drc of li1_detour fail.
+     - Every change to a file that a fault patch touches derives that patch again in the same change, and the faults are run again on a clean copy. The patched router must still break li.3 in a case that drc judges.
+     - The patches derived again on the renamed sticks and the split router, and signoff's faults check of signoff/windo.toml and signoff/cases.toml, which plants each patch in a copy in every CI run and must see lvs of windo_cdlao22_1 and drc of case01 fail.
+   * - N5
+     - A block of 120 instances, 10 of each of the four cells among kit cells and a clock tree, placed and routed by OpenROAD with the sky130hd platform's scripts, stopped at pin access with DRT-0073 on six pins in every orientation (windo_dand2f_1 CLK, windo_cdlao22_1 A, C and D, windo_tclkdly_1 A, windo_tclkmux2_1 TAP2). The same connectivity in kit cells routed to zero violations. The cells' own met1 lay within spacing of pin landings, pins were single small rectangles, and two cells held met2. This finding came from a routing probe, not from the reviewer.
+     - high
+     - The router has no met2, prices met1 far above li1, and holds two access nodes on li1 for every signal pin, on the kit's track grid, with every other net's met1 and mcon kept clear of the block router's via there.
+     - The pin-access test (tests/pin_access.py, run by make check), which runs OpenROAD's pin access on each cell in all four orientations between kit inverters and fails on a pin with fewer than two access points. It fails on the released views of 40d580f and passes on the cells of this issue. The router tests pin_holds_two_access_nodes, access_points_kept_clear_of_other_nets and walled_pin_names_its_net, and tests/test_pin_access.py with its fixtures in tests/cases/pin_access.

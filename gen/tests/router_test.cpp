@@ -4,6 +4,7 @@
 #include <algorithm>
 
 #include "clearance.hpp"
+#include "pins.hpp"
 #include "route_graph.hpp"
 #include "router.hpp"
 #include "rules.hpp"
@@ -223,4 +224,123 @@ BOOST_AUTO_TEST_CASE(notch_at_the_spacing) {
         BOOST_CHECK_EQUAL(find_notch(material, window, kLiSpacing).empty(), gap == kLiSpacing);
         BOOST_CHECK_EQUAL(notch_fill(material, window, kLiSpacing).empty(), gap == kLiSpacing);
     }
+}
+
+namespace {
+
+// a grid one cell row high, with a pin terminal for each named net
+RouteProblem row(int columns) {
+    RouteProblem problem = grid(columns, kCellHeight / kRoutePitchY - 1);
+    problem.height = kCellHeight;
+    return problem;
+}
+
+Terminal pin_of(const RouteProblem& problem, const std::string& name) {
+    Terminal pin{{}, "pin of " + name, true, true};
+    for (int i = 1; i <= problem.columns; ++i)
+        for (int j = 1; j <= problem.rows; ++j)
+            if (access_node(problem.width, problem.height, GridNode{i, j}))
+                pin.nodes.push_back(GridNode{i, j});
+    return pin;
+}
+
+bool holds_on_li1(const RouteResult& result, int net, const GridNode& node) {
+    for (const auto& step : result.nodes[net])
+        if (step.layer == li && step.node == node)
+            return true;
+    return false;
+}
+
+}  // namespace
+
+// the rows whose via landing keeps met1.2 to the rails, and the columns whose landing keeps half of it to the sides
+BOOST_AUTO_TEST_CASE(access_nodes_at_their_limits) {
+    const int width = 9 * kRoutePitchX * 2;
+    BOOST_CHECK(access_node(width, kCellHeight, GridNode{1, 3}));
+    BOOST_CHECK(!access_node(width, kCellHeight, GridNode{1, 1}));
+    BOOST_CHECK(access_node(width, kCellHeight, GridNode{1, 13}));
+    BOOST_CHECK(!access_node(width, kCellHeight, GridNode{1, 15}));
+    BOOST_CHECK(!access_node(width, kCellHeight, GridNode{2, 3}));
+    BOOST_CHECK(!access_node(width, kCellHeight, GridNode{1, 4}));
+    // row 13's landing meets the upper rail's spacing exactly with the rail 15 nm lower, and not at 20
+    BOOST_CHECK(access_node(width, kCellHeight - 15, GridNode{1, 13}));
+    BOOST_CHECK(!access_node(width, kCellHeight - 20, GridNode{1, 13}));
+    // x = 230 nm leaves 85 nm of met1 to the side, and a side 20 nm nearer leaves 65
+    BOOST_CHECK(access_node(2 * kRoutePitchX, kCellHeight, GridNode{1, 3}));
+    BOOST_CHECK(!access_node(2 * kRoutePitchX - 20, kCellHeight, GridNode{1, 3}));
+}
+
+// a pin with one contact grows a second access node on li1, and both are access nodes
+BOOST_AUTO_TEST_CASE(pin_holds_two_access_nodes) {
+    RouteProblem problem = row(9);
+    problem.nets = {"a"};
+    problem.terminals = {{at({GridNode{4, 7}}, "gate contact"), pin_of(problem, "a")}};
+    const RouteResult result = route(problem);
+    BOOST_REQUIRE_EQUAL(result.access.size(), 1u);
+    BOOST_REQUIRE_EQUAL(result.access[0].size(), 2u);
+    BOOST_CHECK(!(result.access[0][0] == result.access[0][1]));
+    for (const auto& node : result.access[0]) {
+        BOOST_CHECK(access_node(problem.width, problem.height, node));
+        BOOST_CHECK(holds_on_li1(result, 0, node));
+    }
+}
+
+// Net b must cross pin net a's li1 and so takes met1, and keeps met1 and its cuts clear of a's
+// two access points. Two pins side by side take access points that a via can use together.
+BOOST_AUTO_TEST_CASE(access_points_kept_clear_of_other_nets) {
+    RouteProblem problem = row(13);
+    problem.nets = {"a", "b", "c"};
+    problem.terminals = {{at({GridNode{1, 7}}, "west end"), at({GridNode{13, 7}}, "east end"), pin_of(problem, "a")},
+                         {at({GridNode{7, 2}}, "south end"), at({GridNode{7, 14}}, "north end")},
+                         {at({GridNode{5, 9}}, "gate contact"), pin_of(problem, "c")}};
+    const RouteResult result = route(problem);
+    BOOST_REQUIRE_EQUAL(result.access.size(), 3u);
+    for (int pin : {0, 2}) {
+        BOOST_REQUIRE_EQUAL(result.access[pin].size(), 2u);
+        for (const auto& node : result.access[pin])
+            for (const auto& keep : access_keepout(node, pin)) {
+                for (const auto& shape : result.shapes)
+                    if (shape.net != pin) {
+                        BOOST_TEST_INFO("net " << problem.nets[shape.net] << " at " << shape.rect.x0 << " " << shape.rect.y0);
+                        BOOST_CHECK(!clash(keep, shape));
+                    }
+                for (const auto& theirs : result.access[2 - pin])
+                    for (const auto& other : access_keepout(theirs, 2 - pin))
+                        BOOST_CHECK(!clash(keep, other));
+            }
+    }
+    bool crossed = false;
+    for (const auto& shape : result.shapes)
+        crossed = crossed || (shape.net == 1 && shape.layer == Layer::metal1);
+    BOOST_CHECK(crossed);
+}
+
+// a contact walled in by another net's li1 holds at most the one access node under it
+BOOST_AUTO_TEST_CASE(walled_pin_names_its_net) {
+    RouteProblem problem = row(9);
+    problem.nets = {"a", "wall"};
+    for (const Rect& wall : ring(node_box(5, 7, kLiWidth), kLiSpacing, kLiWidth))
+        problem.fixed.push_back(Shape{Layer::locali, wall, 1});
+    problem.fixed.push_back(Shape{Layer::metal1, Rect{0, 0, problem.width, problem.height}, 1});
+    problem.terminals = {{at({GridNode{5, 7}}, "gate contact"), pin_of(problem, "a")}, {}};
+    try {
+        route(problem);
+        BOOST_FAIL("a walled pin was given two access points");
+    } catch (const RouteError& error) {
+        const std::string text = error.what();
+        BOOST_TEST_INFO(text);
+        BOOST_CHECK(text.find("pin of a") != std::string::npos);
+        BOOST_REQUIRE_EQUAL(error.nets().size(), 1u);
+        BOOST_CHECK_EQUAL(error.nets().front(), "a");
+    }
+}
+
+// met2 is no routing layer: a graph holds li1 and met1 alone
+BOOST_AUTO_TEST_CASE(no_met2_in_the_graph) {
+    BOOST_CHECK_EQUAL(int(route_layers), 2);
+    const RouteGraph graph(3, 3);
+    for (std::size_t e = 0; e < graph.edges.size(); ++e)
+        if (graph.edges[e].kind != EdgeKind::source)
+            for (const auto& shape : edge_shapes(graph, int(e), 0))
+                BOOST_CHECK(shape.layer == Layer::locali || shape.layer == Layer::viali || shape.layer == Layer::metal1);
 }

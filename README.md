@@ -24,14 +24,16 @@ The cells are wider than the kit's cells of the nearest function: windo_dand2f_1
 
 ## Metal inside the cells
 
-The kit's cells of the same row use li1 alone inside the cell, so a block router keeps every met1 and met2 track over them. Four Windo cells still carry metal of their own beside the rails, as `python3 tests/metal_area.py mag/*.mag` measures it from the released layouts. The same figures came out of KLayout's area of layers 68/20 and 69/20 in the built GDS. Both met2 wires are listed in signoff/pending.
+The kit's cells of the same row use li1 alone inside the cell, so a block router keeps every met1 and met2 track over them. Windo's cells hold no met2, and met1 only where the generator found no way on li1. `python3 tests/metal_area.py mag/*.mag` measures it from the released layouts, and the generator's log names the nets that take met1.
 
-| cell | met1 besides the rails (um2) | met2 (um2) |
-|---|---|---|
-| windo_cdlao22_1 | 3.39 | 0.76 |
-| windo_dand2f_1 | 0.62 | 0.00 |
-| windo_tclkdly_1 | 1.03 | 0.00 |
-| windo_tclkmux2_1 | 12.37 | 11.85 |
+| cell | met1 besides the rails (um2) | met2 (um2) | nets on met1 | before the pins (met1, met2) |
+|---|---|---|---|---|
+| windo_cdlao22_1 | 2.36 | 0.00 | CLK, dyn2, fb1, fb2 | 3.39, 0.76 |
+| windo_dand2f_1 | 0.19 | 0.00 | X | 0.62, 0.00 |
+| windo_tclkdly_1 | 0.63 | 0.00 | Y1, n2, n3 | 1.03, 0.00 |
+| windo_tclkmux2_1 | TCLKMUX2_MET1 | 0.00 | TCLKMUX2_NETS | 12.37, 11.85 |
+
+The figures before the pins are those of the layouts released on 40d580f, whose pins had no access point in a block (design review N5).
 
 ## Set-up
 
@@ -46,7 +48,9 @@ The project needs these tools on the machine: Magic, ngspice, the sky130A PDK un
 
 ## Layout generator
 
-windo-gen places one gate column per site, with the diffusion contacts on the nodes between columns and every gate's poly contact in the band between the n and p rows. Neighbouring columns whose gates share a net share one contact through a poly bar. Where two devices of different width share a node, or where a diffusion strip breaks, the generator adds sites by itself. It routes on a grid of 0.23 um by 0.17 um, half the kit's li1 track pitch in each direction, over li1, met1 and met2, and puts every pin on the kit's track grid. The kit's DRC and LVS decks, run by signoff, decide whether a cell is clean.
+windo-gen places one gate column per site, with the diffusion contacts on the nodes between columns and every gate's poly contact in the band between the n and p rows. Neighbouring columns whose gates share a net share one contact through a poly bar. Where two devices of different width share a node, or where a diffusion strip breaks, the generator adds sites by itself. It routes on a grid of 0.23 um by 0.17 um, half the kit's li1 track pitch in each direction, over li1 and met1. A met1 step costs about twenty li1 steps and each mcon thirty, so met1 is taken only where li1 can't reach, and the generator's log names every net that takes it. No cell holds met2, so a block router keeps every met2 track over the cell.
+
+Every signal pin is li1 and holds two access points for the block router: grid nodes on the kit's track grid (x = 0.23 + 0.46k um, y from 0.51 to 2.21 um in 0.34 um steps, where the via's met1 landing of 0.29 by 0.23 um keeps its spacing to the rails). The pin's net reaches them on li1, and no other net's met1 or mcon comes within spacing of the via there. The router chooses the two nodes as it routes the net, and a net that has met1 near them is routed again. The log gives each pin's two nodes. The kit's DRC and LVS decks, run by signoff, decide whether a cell is clean.
 
 Each stage of the generator has a unit of its own in gen/src.
 
@@ -59,8 +63,9 @@ Each stage of the generator has a unit of its own in gen/src.
 | route_graph | the routing grid as a Boost graph, and the shapes of each edge |
 | clearance | spacing per layer and the clash and nearness tests |
 | route_price | the cost of each edge against drawn and routed shapes |
-| route_search | A* from a net's tree to each terminal, rip-up and history |
+| route_search | A* from a net's tree to each terminal and to its pin's two access nodes, rip-up and history |
 | route_notch | notch checks on a path and notch fill after routing |
+| pins | the access nodes of a pin and the via landing other nets keep clear of |
 | router | the route() entry point and its input checks |
 | generate | placement, routing and pins of one cell, and the command line |
 | magwriter | the .mag file |
