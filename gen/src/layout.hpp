@@ -23,7 +23,6 @@ struct Terminal {
     std::string what;
     bool alternatives = false;
     bool pin = false;
-    int layer = 0;   // the router layer of the nodes, 0 for li1 and 1 for a met1 strap
 };
 
 struct Port {

@@ -39,11 +39,10 @@ struct EdgeFilter {
     bool operator()(const Edge& e) const { return (*allowed)[boost::get(boost::edge_index, *graph, e)] != 0; }
 };
 
-// li1 steps to the nearest target, plus an mcon from another layer
+// li1 steps to the nearest target, plus an mcon from a metal layer
 class Heuristic : public boost::astar_heuristic<Graph, long> {
 public:
-    Heuristic(const RouteGraph* graph, const std::vector<GridNode>* targets, int layer)
-        : graph_(graph), targets_(targets), layer_(layer) {}
+    Heuristic(const RouteGraph* graph, const std::vector<GridNode>* targets) : graph_(graph), targets_(targets) {}
     long operator()(Vertex v) const {
         if (v == graph_->source)
             return 0;
@@ -53,13 +52,12 @@ public:
             const long d = std::abs(t.i - s.node.i) + std::abs(t.j - s.node.j);
             best = std::min(best, d);
         }
-        return best * kCostLiStep + (s.layer != layer_ ? kCostMcon : 0);
+        return best * kCostLiStep + (s.layer > li ? kCostMcon : 0);
     }
 
 private:
     const RouteGraph* graph_;
     const std::vector<GridNode>* targets_;
-    int layer_;
 };
 
 class Visitor : public boost::default_astar_visitor {
@@ -154,7 +152,7 @@ private:
 
         // a pin site has no pad, so a via straight onto it would leave too little li1 (li.6)
         std::vector<char> allowed = prices.allowed;
-        if (terminal.alternatives && terminal.layer == li)
+        if (terminal.alternatives)
             for (const auto& node : terminal.nodes) {
                 const Vertex target = graph_.vertex(li, node.i, node.j);
                 for (int run = 0; run < kStates; ++run)
@@ -164,13 +162,8 @@ private:
             }
 
         std::vector<char> targets(boost::num_vertices(g), 0);
-        for (const auto& node : terminal.nodes) {
-            if (terminal.layer == li)
-                targets[graph_.vertex(li, node.i, node.j)] = 1;
-            else
-                for (int run = 0; run < kStates; ++run)
-                    targets[graph_.vertex(terminal.layer, node.i, node.j, run)] = 1;
-        }
+        for (const auto& node : terminal.nodes)
+            targets[graph_.vertex(li, node.i, node.j)] = 1;
 
         EdgeFilter filter{&allowed, &g};
         boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
@@ -189,7 +182,7 @@ private:
         });
         long expansions = 0;
         Visitor visitor(&targets, &expansions, limits_.expansions);
-        Heuristic heuristic(&graph_, &terminal.nodes, terminal.layer);
+        Heuristic heuristic(&graph_, &terminal.nodes);
         Vertex reached = graph_.source;
         try {
             boost::astar_search(view, graph_.source, heuristic,
@@ -268,10 +261,10 @@ private:
         reached = path_edges.empty() ? terminal.nodes.front() : graph_.step(graph_.edges[path_edges.back()].b).node;
         if (!terminal.alternatives)
             for (const auto& node : terminal.nodes) {
-                const int v = graph_.key(terminal.layer, node.i, node.j);
+                const int v = graph_.key(li, node.i, node.j);
                 if (!tree.count(v)) {
                     tree.insert(v);
-                    paths.push_back(RouteStep{terminal.layer, node});
+                    paths.push_back(RouteStep{li, node});
                 }
             }
         return true;
@@ -346,8 +339,8 @@ private:
         std::set<int> tree;
         paths.clear();
         for (const auto& node : terminals[seed].nodes) {
-            tree.insert(graph_.key(terminals[seed].layer, node.i, node.j));
-            paths.push_back(RouteStep{terminals[seed].layer, node});
+            tree.insert(graph_.key(li, node.i, node.j));
+            paths.push_back(RouteStep{li, node});
             if (terminals[seed].alternatives)
                 break;
         }
@@ -385,7 +378,7 @@ private:
             const Terminal& terminal = terminals[next];
             bool already = false;
             for (const auto& node : terminal.nodes)
-                already = already || tree.count(graph_.key(terminal.layer, node.i, node.j));
+                already = already || tree.count(graph_.key(li, node.i, node.j));
             joined[next] = true;
             GridNode reached;
             if (!already && !join(net, terminal, tree, reached))

@@ -37,10 +37,6 @@ void validate(const RouteProblem& problem) {
             if (terminal.nodes.empty())
                 throw RouteError("router: net " + problem.nets[n] + " has a terminal with no node (" + terminal.what + ")",
                                  {problem.nets[n]});
-            if (terminal.layer < li || terminal.layer >= route_layers || (terminal.pin && terminal.layer != li))
-                throw RouteError("router: net " + problem.nets[n] + " has a terminal on no routing layer (" +
-                                     terminal.what + ")",
-                                 {problem.nets[n]});
             if (terminal.pin && !terminal.alternatives)
                 throw RouteError("router: the pin of net " + problem.nets[n] + " is not a set of alternatives",
                                  {problem.nets[n]});
