@@ -277,44 +277,43 @@ rect 627 51 661 68
 rect 1179 51 1213 68
 rect 1639 51 1673 68
 rect 2099 51 2133 68
-rect 305 85 627 102
+rect 535 85 627 102
 rect 661 85 753 102
-rect 1317 85 1581 119
+rect 1213 85 1271 102
 rect 1673 85 1765 102
 rect 75 102 109 153
 rect 167 102 201 119
-rect 305 102 753 119
+rect 535 102 753 119
 rect 903 102 937 119
-rect 1179 102 1213 153
+rect 1179 102 1271 119
 rect 1639 102 1765 119
 rect 1823 102 1857 119
 rect 2007 102 2041 119
 rect 2099 102 2133 153
-rect 305 119 339 153
-rect 1547 119 1581 153
+rect 443 119 569 153
+rect 719 119 753 153
 rect 1731 119 1765 153
 rect 29 153 109 187
-rect 213 153 339 187
-rect 1547 153 1673 187
+rect 213 153 477 187
+rect 719 153 1673 187
 rect 1731 153 1857 187
 rect 2099 153 2179 187
 rect 29 187 63 289
-rect 213 187 247 221
-rect 1179 187 1213 221
+rect 167 187 247 221
 rect 1639 187 1673 221
 rect 1823 187 1857 357
-rect 2145 187 2179 221
+rect 2145 187 2179 289
 rect 105 221 121 255
 rect 155 221 247 255
 rect 289 221 305 255
-rect 339 221 581 255
+rect 339 221 615 255
 rect 657 221 673 255
-rect 707 221 723 255
+rect 707 221 799 255
 rect 841 221 857 255
 rect 891 221 907 255
-rect 1025 221 1041 255
+rect 949 221 1041 255
 rect 1075 221 1091 255
-rect 1179 221 1259 255
+rect 1167 221 1213 255
 rect 1485 221 1501 255
 rect 1535 221 1551 255
 rect 1639 221 1685 255
@@ -322,33 +321,34 @@ rect 1719 221 1735 255
 rect 1961 221 2053 255
 rect 2087 221 2103 255
 rect 167 255 247 289
-rect 1225 255 1259 357
-rect 1501 255 1535 289
-rect 1961 255 1995 289
-rect 2145 255 2179 357
-rect 167 289 293 323
-rect 477 289 489 323
+rect 857 255 891 323
+rect 1179 255 1259 289
+rect 1501 255 1535 357
+rect 1961 255 1995 357
+rect 167 289 385 323
+rect 473 289 489 323
 rect 523 289 539 323
-rect 765 289 799 323
-rect 1133 289 1167 323
+rect 1225 289 1259 357
 rect 1301 289 1317 323
-rect 1351 289 1397 323
-rect 1501 289 1581 323
+rect 1351 289 1409 323
 rect 29 323 63 357
-rect 259 323 293 357
+rect 351 323 385 442
+rect 477 323 523 357
 rect 749 323 765 357
 rect 799 323 815 357
 rect 1117 323 1133 357
 rect 1167 323 1183 357
+rect 2145 323 2179 357
 rect 29 357 109 391
-rect 259 357 385 391
-rect 1225 357 1489 391
+rect 673 357 799 391
+rect 1041 357 1167 391
+rect 1225 357 1535 391
 rect 1731 357 1857 391
+rect 1915 357 1995 391
 rect 2099 357 2179 391
 rect 75 391 109 442
-rect 351 391 385 442
-rect 1455 391 1489 442
 rect 1731 391 1765 442
+rect 1915 391 1949 425
 rect 2099 391 2133 442
 rect 167 425 201 442
 rect 259 425 293 442
@@ -359,10 +359,13 @@ rect 903 425 937 442
 rect 995 425 1029 442
 rect 1087 425 1121 442
 rect 1179 425 1213 442
+rect 1305 425 1409 459
+rect 1443 425 1489 442
 rect 1547 425 1581 442
 rect 1639 425 1673 442
 rect 1823 425 1857 442
 rect 2007 425 2041 442
+rect 1443 442 1455 459
 rect 75 476 109 493
 rect 167 476 201 527
 rect 259 476 293 527
@@ -431,16 +434,16 @@ rect 1869 -17 1903 17
 rect 1961 -17 1995 17
 rect 2053 -17 2087 17
 rect 2145 -17 2179 17
-rect 719 119 753 153
-rect 1317 119 1351 153
-rect 1179 153 1213 187
-rect 581 221 615 255
-rect 2145 221 2179 255
-rect 1363 255 1397 289
+rect 1271 85 1305 119
+rect 581 187 615 221
+rect 1133 221 1167 255
 rect 29 289 63 323
-rect 443 289 477 323
-rect 1961 289 1995 323
-rect 1547 323 1581 357
+rect 1409 289 1443 323
+rect 2145 289 2179 323
+rect 443 323 477 357
+rect 1271 425 1305 459
+rect 1409 425 1443 459
+rect 1915 425 1949 459
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -493,99 +496,61 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2208 17
 rect 0 17 2208 48
-rect 1320 88 1348 104
-rect 1026 104 1090 110
-rect 1256 104 1348 107
-rect 707 107 765 119
-rect 1256 107 1363 110
-rect 1026 110 1032 122
-rect 1084 110 1090 162
-rect 1256 110 1262 162
-rect 1314 110 1363 119
-rect 707 119 719 153
-rect 753 119 765 122
-rect 1314 119 1317 153
-rect 1351 119 1363 153
-rect 753 122 1032 150
-rect 1167 141 1225 153
-rect 753 150 765 153
-rect 1026 150 1032 162
-rect 707 153 765 165
-rect 1167 153 1179 187
-rect 1213 153 1225 187
-rect 1314 153 1363 162
-rect 1458 156 2084 184
-rect 1026 162 1090 168
-rect 1256 162 1363 165
-rect 1256 165 1320 168
-rect 1458 184 1486 224
-rect 2056 184 2084 190
-rect 1167 187 1225 199
-rect 2056 190 2130 209
-rect 1182 199 1225 224
-rect 569 209 627 221
-rect 2056 209 2191 218
-rect 2102 218 2191 221
-rect 569 221 581 255
-rect 615 221 627 224
-rect 2102 221 2145 252
-rect 2179 221 2191 255
-rect 615 224 658 255
-rect 1182 224 1256 240
-rect 1412 224 1486 243
-rect 1182 240 1320 246
-rect 1351 243 1486 252
-rect 1182 246 1262 252
-rect 1314 246 1320 298
-rect 1228 252 1262 286
-rect 1351 252 1440 255
-rect 2133 252 2145 255
-rect 569 255 658 258
-rect 1351 255 1363 289
-rect 1397 255 1440 286
-rect 2133 255 2191 267
-rect 569 258 1072 267
-rect 630 267 1072 286
-rect 1624 274 1688 280
-rect 17 277 75 289
-rect 431 277 489 289
-rect 1949 277 2007 289
-rect 1624 280 1630 332
-rect 1682 280 1688 292
-rect 1044 286 1072 292
-rect 1256 286 1262 298
-rect 1397 286 1409 289
+rect 1259 79 1317 85
+rect 1259 85 1271 119
+rect 1305 85 1317 119
+rect 1259 119 1317 125
+rect 1274 125 1302 419
+rect 584 156 1164 181
+rect 569 181 1164 184
+rect 569 184 627 187
+rect 1136 184 1164 215
+rect 569 187 581 221
+rect 615 187 627 221
+rect 1121 215 1179 221
+rect 569 221 627 227
+rect 1121 221 1133 255
+rect 1167 221 1179 255
+rect 1121 255 1179 261
+rect 17 283 75 289
+rect 1397 283 1455 289
+rect 2133 283 2191 289
 rect 17 289 29 323
 rect 63 289 75 292
-rect 431 289 443 292
-rect 477 289 489 323
-rect 1351 289 1409 301
-rect 1949 289 1961 292
-rect 1995 289 2007 323
-rect 63 292 443 320
-rect 1044 292 1118 320
-rect 1682 292 1961 320
-rect 1256 298 1320 304
-rect 1535 311 1593 323
+rect 1397 289 1409 323
+rect 1443 289 1455 292
+rect 2133 289 2145 292
+rect 2179 289 2191 323
+rect 63 292 198 320
+rect 1443 292 2145 320
+rect 431 317 489 323
 rect 63 320 75 323
-rect 431 320 443 323
-rect 1090 320 1118 326
-rect 1682 320 1688 332
-rect 1949 320 1961 323
-rect 17 323 75 335
-rect 431 323 489 335
-rect 1535 323 1547 326
-rect 1581 323 1593 357
-rect 1949 323 2007 335
-rect 1090 326 1164 354
-rect 1504 326 1547 357
-rect 1624 332 1688 338
-rect 1136 354 1164 394
-rect 1504 357 1593 360
-rect 1458 360 1593 369
-rect 1458 369 1532 388
-rect 1458 388 1486 394
-rect 1136 394 1486 422
+rect 170 320 198 326
+rect 1443 320 1455 323
+rect 2133 320 2145 323
+rect 17 323 75 329
+rect 431 323 443 326
+rect 477 323 489 357
+rect 1397 323 1455 329
+rect 2133 323 2191 329
+rect 170 326 443 354
+rect 431 354 443 357
+rect 431 357 489 363
+rect 1259 419 1317 425
+rect 1397 419 1455 425
+rect 1903 419 1961 425
+rect 1259 425 1271 459
+rect 1305 425 1317 459
+rect 1397 425 1409 459
+rect 1443 425 1455 428
+rect 1903 425 1915 428
+rect 1949 425 1961 459
+rect 1443 428 1915 456
+rect 1443 456 1455 459
+rect 1903 456 1915 459
+rect 1259 459 1317 465
+rect 1397 459 1455 465
+rect 1903 459 1961 465
 rect 0 496 2208 527
 rect 0 527 29 561
 rect 63 527 121 561
@@ -613,34 +578,6 @@ rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2208 561
 rect 0 561 2208 592
-<< via1 >>
-rect 1032 110 1084 162
-rect 1262 110 1314 162
-rect 1262 246 1314 298
-rect 1630 280 1682 332
-<< metal2 >>
-rect 1026 104 1090 110
-rect 1256 104 1320 110
-rect 1026 110 1032 162
-rect 1084 110 1090 122
-rect 1256 110 1262 122
-rect 1314 110 1320 162
-rect 1084 122 1262 150
-rect 1084 150 1090 162
-rect 1256 150 1262 162
-rect 1026 162 1090 168
-rect 1256 162 1320 168
-rect 1256 240 1320 246
-rect 1256 246 1262 298
-rect 1314 246 1320 258
-rect 1314 258 1670 274
-rect 1314 274 1688 280
-rect 1314 280 1630 286
-rect 1682 280 1688 332
-rect 1314 286 1320 298
-rect 1624 286 1630 332
-rect 1256 298 1320 304
-rect 1624 332 1688 338
 << labels >>
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment
@@ -656,11 +593,11 @@ rlabel locali s 75 51 109 85 0 fb1
 rlabel locali s 2099 51 2133 85 0 fb2
 flabel locali s 673 221 707 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 B
+flabel locali s 765 357 799 391 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 1133 289 1167 323 0 FreeSans 200 0 0 0 C
+flabel locali s 1133 357 1167 391 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
-flabel locali s 1041 221 1075 255 0 FreeSans 200 0 0 0 D
+flabel locali s 949 221 983 255 0 FreeSans 200 0 0 0 D
 port 4 nsew signal input
 flabel locali s 305 221 339 255 0 FreeSans 200 0 0 0 CLK
 port 5 nsew signal input

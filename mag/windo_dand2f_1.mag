@@ -124,25 +124,33 @@ rect 167 17 201 68
 rect 811 17 845 68
 rect 75 51 109 68
 rect 535 51 569 68
-rect 29 85 75 102
-rect 443 85 535 102
-rect 29 102 109 119
+rect 305 85 535 102
+rect 569 85 661 102
+rect 75 102 109 153
 rect 167 102 201 119
-rect 443 102 569 119
+rect 305 102 661 119
 rect 811 102 845 119
-rect 75 119 109 153
-rect 443 119 477 153
+rect 305 119 339 153
+rect 627 119 661 153
 rect 29 153 109 187
+rect 213 153 339 187
+rect 397 153 431 221
+rect 489 153 569 187
+rect 627 153 707 187
 rect 29 187 63 289
+rect 213 187 247 221
+rect 535 187 569 221
+rect 673 187 707 289
 rect 105 221 121 255
-rect 155 221 305 255
-rect 427 221 443 255
-rect 477 221 523 255
-rect 565 221 581 255
+rect 155 221 247 255
+rect 397 221 443 255
+rect 477 221 493 255
+rect 535 221 581 255
 rect 615 221 631 255
 rect 749 221 765 255
-rect 799 221 815 255
+rect 799 221 891 255
 rect 201 289 339 323
+rect 443 289 707 323
 rect 29 323 63 357
 rect 289 323 305 357
 rect 339 323 355 357
@@ -151,6 +159,7 @@ rect 29 357 109 391
 rect 657 357 673 391
 rect 707 357 723 391
 rect 75 391 109 442
+rect 673 391 707 459
 rect 167 425 201 442
 rect 535 425 569 442
 rect 75 476 109 493
@@ -179,11 +188,8 @@ rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
 rect 857 -17 891 17
-rect 443 153 477 187
-rect 305 221 339 255
 rect 29 289 63 323
 rect 167 289 201 323
-rect 443 289 477 323
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -208,33 +214,17 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 920 17
 rect 0 17 920 48
-rect 431 141 489 153
-rect 431 153 443 187
-rect 477 153 489 187
-rect 431 187 489 199
-rect 431 199 474 224
-rect 293 209 351 221
-rect 293 221 305 255
-rect 339 221 351 224
-rect 339 224 474 252
-rect 339 252 351 255
-rect 431 252 474 277
-rect 293 255 351 267
-rect 17 277 75 289
-rect 155 277 213 289
-rect 431 277 489 289
+rect 17 283 75 289
+rect 155 283 213 289
 rect 17 289 29 323
 rect 63 289 75 292
 rect 155 289 167 292
 rect 201 289 213 323
-rect 431 289 443 323
-rect 477 289 489 323
 rect 63 292 167 320
 rect 63 320 75 323
 rect 155 320 167 323
-rect 17 323 75 335
-rect 155 323 213 335
-rect 431 323 489 335
+rect 17 323 75 329
+rect 155 323 213 329
 rect 0 496 920 527
 rect 0 527 29 561
 rect 63 527 121 561
@@ -262,11 +252,11 @@ flabel locali s 581 221 615 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
 flabel locali s 673 357 707 391 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 CLK
+flabel locali s 397 221 431 255 0 FreeSans 200 0 0 0 CLK
 port 3 nsew signal input
 flabel locali s 765 221 799 255 0 FreeSans 200 0 0 0 FCLK
 port 4 nsew signal input
-flabel locali s 29 85 63 119 0 FreeSans 200 0 0 0 X
+flabel locali s 29 153 63 187 0 FreeSans 200 0 0 0 X
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 920 544

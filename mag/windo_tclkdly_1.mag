@@ -321,7 +321,8 @@ rect 1731 51 1765 68
 rect 2375 51 2409 68
 rect 2559 51 2593 68
 rect 937 85 1029 102
-rect 1685 85 1731 102
+rect 1455 85 1547 102
+rect 1581 85 1593 102
 rect 75 102 109 153
 rect 259 102 293 119
 rect 351 102 385 119
@@ -333,8 +334,8 @@ rect 1087 102 1121 119
 rect 1179 102 1213 119
 rect 1271 102 1305 119
 rect 1363 102 1397 119
-rect 1547 102 1581 221
-rect 1685 102 1765 119
+rect 1455 102 1593 119
+rect 1731 102 1765 153
 rect 1915 102 1949 119
 rect 2007 102 2041 119
 rect 2099 102 2133 119
@@ -342,50 +343,59 @@ rect 2191 102 2225 153
 rect 2375 102 2409 357
 rect 2559 102 2593 153
 rect 2743 102 2777 119
-rect 1731 119 1765 153
+rect 995 119 1029 153
+rect 1455 119 1489 153
+rect 1823 119 1857 221
 rect 29 153 109 187
 rect 719 153 799 187
+rect 995 153 1213 187
+rect 1455 153 1581 187
 rect 1685 153 1765 187
 rect 2191 153 2271 187
 rect 2559 153 2639 187
-rect 29 187 63 289
+rect 29 187 63 357
 rect 765 187 845 221
+rect 1179 187 1213 221
+rect 1547 187 1581 357
 rect 1685 187 1719 289
 rect 2237 187 2271 221
-rect 2605 187 2639 255
+rect 2605 187 2685 221
 rect 105 221 121 255
-rect 155 221 171 255
-rect 259 221 489 255
+rect 155 221 247 255
+rect 351 221 489 255
 rect 523 221 539 255
 rect 811 221 949 255
 rect 983 221 1075 255
-rect 1213 221 1409 255
+rect 1351 221 1409 255
 rect 1443 221 1459 255
 rect 1761 221 1777 255
-rect 1811 221 1823 255
+rect 1811 221 1857 255
 rect 2221 221 2237 255
 rect 2271 221 2287 255
+rect 2651 221 2685 442
+rect 305 255 385 289
 rect 1041 255 1075 289
-rect 1547 255 1581 357
-rect 2605 255 2685 289
-rect 29 289 167 323
+rect 1179 255 1213 357
+rect 305 289 339 323
 rect 627 289 1075 323
 rect 1685 289 1857 323
-rect 2651 289 2685 442
-rect 167 323 201 442
+rect 293 323 339 357
 rect 581 323 661 357
 rect 1823 323 1857 442
+rect 29 357 167 391
 rect 535 357 615 391
+rect 995 357 1213 391
 rect 1455 357 1581 391
 rect 2283 357 2409 391
+rect 167 391 201 442
 rect 535 391 569 442
+rect 995 391 1029 442
 rect 1455 391 1489 442
 rect 2283 391 2317 442
 rect 75 425 109 442
 rect 443 425 477 442
 rect 719 425 753 442
 rect 903 425 937 442
-rect 995 425 1029 442
 rect 1547 425 1581 442
 rect 1731 425 1765 442
 rect 2375 425 2409 442
@@ -471,13 +481,12 @@ rect 2605 -17 2639 17
 rect 2697 -17 2731 17
 rect 2789 -17 2823 17
 rect 2881 -17 2915 17
-rect 995 119 1029 153
+rect 1593 85 1627 119
+rect 1823 85 1857 119
 rect 1179 221 1213 255
-rect 1547 221 1581 255
-rect 1823 221 1857 255
-rect 259 255 293 289
-rect 167 289 201 323
-rect 995 391 1029 425
+rect 1317 221 1351 255
+rect 259 323 293 357
+rect 167 357 201 391
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -546,44 +555,38 @@ rect 2731 -17 2789 17
 rect 2823 -17 2881 17
 rect 2915 -17 2944 17
 rect 0 17 2944 48
-rect 983 107 1041 119
-rect 983 119 995 153
-rect 1029 119 1041 153
-rect 983 153 1041 165
-rect 998 165 1026 224
-rect 1167 209 1225 221
-rect 1535 209 1593 221
-rect 1811 209 1869 221
-rect 1167 221 1179 224
-rect 1213 221 1225 255
-rect 1535 221 1547 255
-rect 1581 221 1593 224
-rect 1811 221 1823 224
-rect 1857 221 1869 255
-rect 998 224 1179 252
-rect 1581 224 1823 252
-rect 247 243 305 255
-rect 998 252 1026 379
-rect 1167 252 1179 255
-rect 1581 252 1593 255
-rect 1811 252 1823 255
-rect 247 255 259 258
-rect 293 255 305 289
-rect 1167 255 1225 267
-rect 1535 255 1593 267
-rect 1811 255 1869 267
-rect 170 258 259 277
-rect 155 277 259 286
-rect 155 286 213 289
-rect 247 286 259 289
-rect 155 289 167 323
-rect 201 289 213 323
-rect 247 289 305 301
-rect 155 323 213 335
-rect 983 379 1041 391
-rect 983 391 995 425
-rect 1029 391 1041 425
-rect 983 425 1041 437
+rect 1581 79 1639 85
+rect 1811 79 1869 85
+rect 1581 85 1593 119
+rect 1627 85 1639 88
+rect 1811 85 1823 88
+rect 1857 85 1869 119
+rect 1627 88 1823 116
+rect 1627 116 1639 119
+rect 1811 116 1823 119
+rect 1581 119 1639 125
+rect 1811 119 1869 125
+rect 1167 215 1225 221
+rect 1305 215 1363 221
+rect 1167 221 1179 255
+rect 1213 221 1225 224
+rect 1305 221 1317 224
+rect 1351 221 1363 255
+rect 1213 224 1317 252
+rect 1213 252 1225 255
+rect 1305 252 1317 255
+rect 1167 255 1225 261
+rect 1305 255 1363 261
+rect 247 317 305 323
+rect 247 323 259 326
+rect 293 323 305 357
+rect 216 326 259 351
+rect 155 351 259 357
+rect 155 357 167 391
+rect 201 357 305 363
+rect 201 363 244 388
+rect 201 388 213 391
+rect 155 391 213 397
 rect 0 496 2944 527
 rect 0 527 29 561
 rect 63 527 121 561
@@ -633,9 +636,9 @@ rlabel locali s 903 51 937 85 0 n2
 rlabel locali s 1547 51 1581 85 0 n3
 flabel locali s 121 221 155 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 Y1
+flabel locali s 29 153 63 187 0 FreeSans 200 0 0 0 Y1
 port 6 nsew signal output
-flabel locali s 1685 85 1719 119 0 FreeSans 200 0 0 0 Y2
+flabel locali s 1685 153 1719 187 0 FreeSans 200 0 0 0 Y2
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 2944 544

@@ -11,7 +11,7 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 | windo_dand2f_1 | X = A & B | 4.60 | layout, DRC, LVS, LEF |
 | windo_cdlao22_1 | X = (A & B) \| (C & D) | 11.04 | layout, DRC, LVS, LEF |
 | windo_tclkdly_1 | Y1, Y2 = !A after tap delays 1 and 2 | 14.72 | layout, DRC, LVS, LEF |
-| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 22.54 | layout, DRC, LVS, LEF |
+| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 23.46 | layout, DRC, LVS, LEF |
 | windo_dor2f_1 | X = A \| B | | not built |
 | windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | | not built |
 | windo_cdlao21_1 | X = (A & B) \| C | | not built |
@@ -20,7 +20,7 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 
 Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. doc/dynamic_timing.rst gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
 
-The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. Delay and energy against the kit come with the characteriser.
+The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.9 times three mux2_1 (4.14 um each). windo_tclkmux2_1 grew from 49 to 51 sites (22.54 to 23.46 um) when the pins gained access points and met2 left the cell: each group of transmission gates now has its own complement inverter beside it (four in place of two), so that no complement spans the cell, and li1 and met1 alone route it. The other three cells kept their widths. The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. Delay and energy against the kit come with the characteriser.
 
 ## Metal inside the cells
 
@@ -31,7 +31,7 @@ The kit's cells of the same row use li1 alone inside the cell, so a block router
 | windo_cdlao22_1 | 2.36 | 0.00 | CLK, dyn2, fb1, fb2 | 3.39, 0.76 |
 | windo_dand2f_1 | 0.19 | 0.00 | X | 0.62, 0.00 |
 | windo_tclkdly_1 | 0.63 | 0.00 | Y1, n2, n3 | 1.03, 0.00 |
-| windo_tclkmux2_1 | TCLKMUX2_MET1 | 0.00 | TCLKMUX2_NETS | 12.37, 11.85 |
+| windo_tclkmux2_1 | 13.40 | 0.00 | every net: the four controls, CLK, the taps, the outputs and the inner nodes | 12.37, 11.85 |
 
 The figures before the pins are those of the layouts released on 40d580f, whose pins had no access point in a block (design review N5).
 
