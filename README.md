@@ -11,7 +11,7 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 | windo_dand2f_1 | X = A & B | 4.60 | layout, DRC, LVS, LEF |
 | windo_cdlao22_1 | X = (A & B) \| (C & D) | 11.04 | layout, DRC, LVS, LEF |
 | windo_tclkdly_1 | Y1, Y2 = !A after tap delays 1 and 2 | 14.72 | layout, DRC, LVS, LEF |
-| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 23.46 | layout, DRC, LVS, LEF |
+| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 22.54 | layout, DRC, LVS, LEF |
 | windo_dor2f_1 | X = A \| B | | not built |
 | windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | | not built |
 | windo_cdlao21_1 | X = (A & B) \| C | | not built |
@@ -20,7 +20,7 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 
 Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. doc/dynamic_timing.rst gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
 
-The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.9 times three mux2_1 (4.14 um each). windo_tclkmux2_1 grew from 49 to 51 sites (22.54 to 23.46 um) when the pins gained access points and met2 left the cell: each group of transmission gates now has its own complement inverter beside it (four in place of two), so that no complement spans the cell, and li1 and met1 alone route it. The other three cells kept their widths. The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. Delay and energy against the kit come with the characteriser.
+The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. Delay and energy against the kit come with the characteriser. No cell changed width when its pins gained access points and met2 left the cells. windo_tclkmux2_1 kept its 49 sites by a new stick and netlist: each group of transmission gates has its own complement inverter beside it (four in place of two), so that no complement runs the length of the cell, and one lane column gives TAP2 and CTRL1 room (without it the cell is 48 sites and does not route).
 
 ## Metal inside the cells
 
@@ -31,7 +31,7 @@ The kit's cells of the same row use li1 alone inside the cell, so a block router
 | windo_cdlao22_1 | 2.36 | 0.00 | CLK, dyn2, fb1, fb2 | 3.39, 0.76 |
 | windo_dand2f_1 | 0.19 | 0.00 | X | 0.62, 0.00 |
 | windo_tclkdly_1 | 0.63 | 0.00 | Y1, n2, n3 | 1.03, 0.00 |
-| windo_tclkmux2_1 | 13.40 | 0.00 | every net: the four controls, CLK, the taps, the outputs and the inner nodes | 12.37, 11.85 |
+| windo_tclkmux2_1 | 12.28 | 0.00 | every net but ctrl2_n_b | 12.37, 11.85 |
 
 The figures before the pins are those of the layouts released on 40d580f, whose pins had no access point in a block (design review N5).
 
@@ -88,7 +88,7 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 
 ## CI
 
-`.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs must fail) and router_li1_spacing (drc of li1_detour must fail) in copies of the project.
+`.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs of windo_cdlao22_1 must fail) and router_li1_spacing (drc of case01 must fail) in copies of the project.
 
 `make check` also runs the pin-access test, `python3 tests/pin_access.py` on every built LEF. It places each cell in OpenROAD on sky130hd rows and tracks in all four orientations, at each of the 17 phases of the site against the met1 tracks and between two kit inverters, and runs the detailed router's pin access. A cell fails when a signal pin of any instance has fewer than two access points, or on any OpenROAD error or warning other than DRT-0349, which the platform's technology LEF raises on every run. The log and report of each cell are kept in build/pin_access/CELL.
 

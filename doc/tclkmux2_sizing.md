@@ -1,6 +1,6 @@
 # windo_tclkmux2_1 sizing
 
-windo_tclkmux2_1 selects the footer clocks of the block. Each output is a tree of transmission gates, each made of an nfet_01v8 and a pfet_01v8_hvt in parallel, and every selected path has at most two gates in series. The true control inputs drive the gates directly, and two static inverters make their complements ctrl1_n and ctrl2_n. Where an output or an inner node must be held at VPWR, a single pfet_01v8_hvt connects it to VPWR. No standard-Vt pfet is used. The netlist is `cdl/windo_tclkmux2_1.cdl`. Its drain and source areas assume 0.27 um diffusion ends, and every figure below comes from schematic ngspice runs without wiring, so all of them must be taken again on extracted layout.
+windo_tclkmux2_1 selects the footer clocks of the block. Each output is a tree of transmission gates, each made of an nfet_01v8 and a pfet_01v8_hvt in parallel, and every selected path has at most two gates in series. The true control inputs drive the gates directly, and four static inverters make their complements, each beside the group of gates it drives, so that no complement runs the length of the cell (ctrl1_n_a for DLY and ft1_m, ctrl1_n_b for FT2, ctrl2_n_a for ft2_m0 and ft2_m1, ctrl2_n_b for FT1). Where an output or an inner node must be held at VPWR, a single pfet_01v8_hvt connects it to VPWR. No standard-Vt pfet is used. The netlist is `cdl/windo_tclkmux2_1.cdl`. Its drain and source areas assume 0.27 um diffusion ends, and every figure below comes from schematic ngspice runs without wiring, so all of them must be taken again on extracted layout.
 
 | CTRL1 | CTRL2 | DLY | FT1 | FT2 |
 |---|---|---|---|---|
@@ -28,19 +28,40 @@ All devices have L = 0.15 um. By reading `gen/src/rules.hpp`, a pfet wider than 
 
 | Devices | Type | Connection | Fingers x W (um) |
 |---|---|---|---|
-| XCTRL1P, XCTRL2P | pfet_01v8_hvt | inverter pull-up of ctrl1_n, ctrl2_n | 1 x 0.84 |
-| XCTRL1N1-2, XCTRL2N1-2 | nfet_01v8 | inverter pull-down of ctrl1_n, ctrl2_n | 2 x 0.65 |
+| XCTRL1P_A, XCTRL1P_B, XCTRL2P_A, XCTRL2P_B | pfet_01v8_hvt | inverter pull-ups of the four complements | 1 x 0.42 |
+| XCTRL1N_A1-2 | nfet_01v8 | inverter pull-down of ctrl1_n_a | 2 x 0.65 |
+| XCTRL1N_B, XCTRL2N_A, XCTRL2N_B | nfet_01v8 | inverter pull-downs of ctrl1_n_b, ctrl2_n_a, ctrl2_n_b | 1 x 0.42 |
 | XDLYN | nfet_01v8 | CLK to DLY, gate CTRL1 | 1 x 0.42 |
-| XDLYP1-3 | pfet_01v8_hvt | CLK to DLY, gate ctrl1_n | 3 x 0.84 |
+| XDLYP1-3 | pfet_01v8_hvt | CLK to DLY, gate ctrl1_n_a | 3 x 0.84 |
 | XTAP1, XCLK1, XMID1, XTAP2, XCLKTEST, XCLKRUN, XMID21, XMID20 (N) | nfet_01v8 | tree gates | 1 x 0.42 |
 | XTAP1, XCLK1, XMID1, XTAP2, XCLKTEST, XCLKRUN, XMID21, XMID20 (P1-2) | pfet_01v8_hvt | tree gates | 2 x 0.63 |
 | XDLYPULLUP, XFT1PULLUP, XFT2PULLUP | pfet_01v8_hvt | VPWR to DLY, ft1_m, ft2_m0 | 1 x 0.42 |
 
 The pfets of the tree gates are three times as wide as the nfets. During a rising edge the nfet source is the lagging output, so near half of VDD the nfet has little gate drive and the hvt pfet carries most of the current. In a falling edge the roles change over. In the exploration runs described below, pfets twice as wide as the nfets left the rise as the slower edge on every arc.
 
-The DLY gate has a wider pfet (2.52 um) and the inverters have a wider nfet (1.3 um) because of coupling into ctrl1_n. When CLK rises, the gate-to-channel capacitance of the pfets on ctrl1_n lifts that net and weakens the pfets in the edge in which they matter most. DLY has the smallest load, so this coupling counts for most of its delay. In exploration runs with a parametrised copy of the netlist (not kept in `benches/`), the CLK to DLY skew at tt was 16.8% with 1.0 um inverter devices and a 1.26 um DLY pfet, and 7.3% with a 2.5 um DLY pfet. With the 2.52 um pfet it was 10.6% with one 0.65 um inverter nfet and 6.1% with two.
+The DLY gate has a wider pfet (2.52 um) and the inverter of ctrl1_n_a a wider nfet (1.3 um) because of coupling into that complement. When CLK rises, the gate-to-channel capacitance of the pfets on ctrl1_n_a lifts that net and weakens the pfets in the edge in which they matter most. DLY has the smallest load, so this coupling counts for most of its delay. In exploration runs with a parametrised copy of the netlist (not kept in `benches/`), the CLK to DLY skew at tt was 16.8% with 1.0 um inverter devices and a 1.26 um DLY pfet, and 7.3% with a 2.5 um DLY pfet. With the 2.52 um pfet it was 10.6% with one 0.65 um inverter nfet and 6.1% with two.
 
 The single 0.42 um pull-up pfet is enough for the VPWR legs because CTRL1 and CTRL2 are static in use. It only has to restore a node after a mode change and hold it against coupling from the switching inputs. Both were measured (see below).
+
+## Complement inverters
+
+The cell had two shared complement inverters (ctrl1_n and ctrl2_n, each 0.84 um pfet and 2 x 0.65 um nfet) until its pins gained access points and met2 left the cells. With li1 and met1 alone the generator could not route two complements that span the cell, so each group of gates now has its own inverter beside it. Three of them are 0.42 um nfet and 0.42 um pfet. The inverter of ctrl1_n_a keeps two 0.65 um nfets, because with one 0.42 um nfet the CLK to DLY skew was 12.9% at tt and 16.4% at ff through the coupling described above, and 8.3% and 11.8% with one 0.65 um nfet.
+
+truth.cir at tt and ss, and delay.cir and ctrl_drive.cir at tt, were run again on both netlists (the shared inverters of 40d580f and the split ones of aa5ddf4), and delay.cir and ctrl_drive.cir at ss and ff on the split ones alone. The sections below keep the figures of the shared inverters, from the runs that made them.
+
+| Deck, corner | Shared inverters | Split inverters |
+|---|---|---|
+| truth, tt | 75 checks, 0 failures, lowest high 1.79866 V | 75 checks, 0 failures, lowest high 1.79869 V |
+| truth, tt, mode 11 to 00, DLY / FT1 / FT2 (ps) | 206.4 / 597.2 / 600.3 | 206.0 / 592.0 / 596.1 |
+| truth, ss | 75 checks, 0 failures, lowest high 1.57394 V | 75 checks, 0 failures, lowest high 1.57437 V |
+| truth, ss, mode 11 to 00 (ps) | 305.3 / 937.7 / 934.6 | 304.3 / 933.5 / 931.1 |
+| delay, tt, worst skew | 5.58% (TAP2 to FT2, mode 11) | 7.90% (TAP2 to FT2, mode 11) |
+| delay, tt, CLK to DLY, mode 10 | 5.5% | 4.7% |
+| delay, ss and ff, worst skew | 3.0% and 9.4% | 5.6% and 8.5% |
+| ctrl_drive, tt, worst skew | 7.11% (CLK to FT1, mode 11) | 5.83% (CLK to FT1, mode 11) |
+| ctrl_drive, ss and ff, worst skew | 8.2% and 15.9% | 8.9% and 14.5% |
+
+TAP2 to FT2 is slower to balance with the 0.42 um nfets on ctrl2_n_a and ctrl1_n_b (6.6% at tt with every inverter at 0.65 um nfet and 0.63 um pfet). Every skew of the split inverters is within 15%, the limit of the skew row. The shared-inverter figures at ss and ff are those of the sections below.
 
 ## Test conditions
 
