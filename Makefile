@@ -96,6 +96,9 @@ check: views cases test pin-access
 	signoff run signoff/windo.toml
 	signoff run signoff/cases.toml
 	python3 tests/case_rate.py --report $(BUILD)/signoff/cases/report.json --logs $(BUILD)/cases/logs tests/cases
+	@# signoff can't see a drc fault by item name (signoff/pending), so this stands in
+	python3 tests/fault_items.py --clean $(BUILD)/signoff/cases/report.json \
+	  --fault $(BUILD)/signoff/cases/faults/router_li1_spacing/run/report.json drc:case01
 
 clean:
 	rm -rf $(BUILD)

@@ -93,7 +93,7 @@ Severity is *high* where the case breaks the function or the sign-off of the blo
      - li1 tracks on the 0.46 by 0.34 um grid already meet the 0.17 um spacing, so a router that ignores li1 spacing can write the same layout and the fault is never caught.
      - medium
      - The case li1_detour forces a detour past another net's contact landing, and router_li1_spacing names its drc item.
-     - tests/write_cases.py writes li1_detour into tests/cases beside the random cases: a nand2 beside a nor2 of the same two inputs, whose nor2 output would run one track from the nand2's ground contact. It was chosen among small random cases as one on which a copy of the router with li1 spacing ignored broke li.3 in Magic's DRC while the clean router passed. Since the router lost met2 and gained pin access points, the patched router no longer writes li1_detour at all, and of the 20 cases it writes only case01, case02 and case03, of which case01 and case02 break li.3 in Magic's DRC. The fault router_li1_spacing of signoff/cases.toml plants the change in gen/src/clearance.cpp, the unit that holds the router's spacing per layer, rebuilds case01 alone (a missing layout is an error in signoff, not a catch) and must fail drc:case01, which the clean router passes.
+     - tests/write_cases.py writes li1_detour into tests/cases beside the random cases: a nand2 beside a nor2 of the same two inputs, whose nor2 output would run one track from the nand2's ground contact. It was chosen among small random cases as one on which a copy of the router with li1 spacing ignored broke li.3 in Magic's DRC while the clean router passed. Since the router lost met2 and gained pin access points, the patched router no longer writes li1_detour at all, and of the 20 cases it writes only case01, case02 and case03, of which case01 and case02 break li.3 in Magic's DRC. The fault router_li1_spacing of signoff/cases.toml plants the change in gen/src/clearance.cpp, the unit that holds the router's spacing per layer, rebuilds case01 alone (a missing layout is an error in signoff, not a catch) and must fail drc:case01, which the clean router passes. signoff's faults check can't register it, because its drc names the faulted cell's items case01/li.3 and case01/li.c2 and matches items by name, so that row stands open in signoff/pending with a 'tool:' reason, and tests/fault_items.py judges the same two reports in make check.
 
 Cases from the second reading of the plan
 -----------------------------------------

@@ -88,7 +88,7 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 
 ## CI
 
-`.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs of windo_cdlao22_1 must fail) and router_li1_spacing (drc of case01 must fail) in copies of the project.
+`.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs of windo_cdlao22_1 must fail) and router_li1_spacing (drc of case01 must fail) in copies of the project. signoff can't match a drc fault's items to the clean ones (signoff/pending), so `tests/fault_items.py` reads both reports and fails unless case01 passes clean and fails with the fault.
 
 `make check` also runs the pin-access test, `python3 tests/pin_access.py` on every built LEF. It places each cell in OpenROAD on sky130hd rows and tracks in all four orientations, at each of the 17 phases of the site against the met1 tracks and between two kit inverters, and runs the detailed router's pin access. A cell fails when a signal pin of any instance has fewer than two access points, or on any OpenROAD error or warning other than DRT-0349, which the platform's technology LEF raises on every run. The log and report of each cell are kept in build/pin_access/CELL.
 
