@@ -92,6 +92,17 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 
 `make check` also runs the pin-access test, `python3 tests/pin_access.py` on every built LEF. It places each cell in OpenROAD on sky130hd rows and tracks in all four orientations, at each of the 17 phases of the site against the met1 tracks and between two kit inverters, and runs the detailed router's pin access. A cell fails when a signal pin of any instance has fewer than two access points, or on any OpenROAD error or warning other than DRT-0349, which the platform's technology LEF raises on every run. The log and report of each cell are kept in build/pin_access/CELL.
 
+On the released cells every signal pin has at least three access points in all four orientations. The least counts per pin, from the CI run of 2026-12-21:
+
+| cell | least access points per pin |
+|---|---|
+| windo_cdlao22_1 | A 3, B 3, C 3, D 3, CLK 14, FCLK 4, X 3 |
+| windo_dand2f_1 | A 4, B 4, CLK 3, FCLK 3, X 6 |
+| windo_tclkdly_1 | A 3, Y1 8, Y2 4 |
+| windo_tclkmux2_1 | CTRL1 24, CTRL2 3, CLK 17, TAP1 7, TAP2 9, DLY 5, FT1 3, FT2 4 |
+
+The views released on 40d580f fail the same test: dand2f CLK, cdlao22 A, C and D and tclkdly A have no access point, and cdlao22 FCLK and tclkmux2 FT1 have one.
+
 The generator is compiled through ccache, keyed on paths relative to the checkout and blind to the locale, with its cache in build/ccache. signoff copies build/ with the project, so a fault build recompiles only the file its patch touches (the stick, or gen/src/clearance.cpp) and relinks. Each fault run held to one core with `taskset -c 1` took 218 s (swap_ac_cdlao22) and 211 s (router_li1_spacing) on f317c8a, where the copy compiled the generator from scratch, and 65 s and 37 s with the cache.
 
-A run of `.ci/run` on a fresh clone, with an empty HOME and held to 2 cores with `taskset -c 0,1`, took 325 s of wall time on 2026-12-20, of which signoff's two fault runs took 44 s and 24 s beside its other checks. The run before the compiler cache took 555 s.
+A run of `.ci/run` on a fresh clone of 0033993, with an empty HOME and held to 2 cores with `taskset -c 0,1`, took 523 s of wall time on 2026-12-21. In it the pin-access test took 167 s for the four cells (OpenROAD time, summed), and signoff's fault runs took 25 s (windo) and 11 s (cases). The run of 40d580f took 472 s.
