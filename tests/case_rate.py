@@ -15,7 +15,8 @@ class InputError(Exception):
     pass
 
 
-def read_report(path):
+def read_items(path, check):
+    """(name, status) of every item of one check in a signoff report.json."""
     try:
         report = json.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -24,18 +25,24 @@ def read_report(path):
         raise InputError(f"report {path} is not JSON: {error}")
     if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
         raise InputError(f"report {path} has no checks")
+    section = report["checks"].get(check)
+    if not isinstance(section, dict) or not isinstance(section.get("items"), list):
+        raise InputError(f"report {path} has no {check} section")
+    items = []
+    for item in section["items"]:
+        if not isinstance(item, dict) or "name" not in item or "status" not in item:
+            raise InputError(f"report {path}: an item of {check} has no name or status")
+        items.append((item["name"], item["status"]))
+    return items
+
+
+def read_report(path):
     verdicts = {}
     for check in ("drc", "lvs"):
-        section = report["checks"].get(check)
-        if not isinstance(section, dict) or not isinstance(section.get("items"), list):
-            raise InputError(f"report {path} has no {check} section")
-        for item in section["items"]:
-            if not isinstance(item, dict) or "name" not in item or "status" not in item:
-                raise InputError(f"report {path}: an item of {check} has no name or status")
-            case = item["name"].split("/")[0]
-            passed = item["status"] == "pass"
-            verdicts.setdefault(check, {})
-            verdicts[check][case] = verdicts[check].get(case, True) and passed
+        verdicts[check] = {}
+        for name, status in read_items(path, check):
+            case = name.split("/")[0]
+            verdicts[check][case] = verdicts[check].get(case, True) and status == "pass"
     return verdicts
 
 

@@ -1,30 +1,8 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import sys
-from pathlib import Path
 
-
-class InputError(Exception):
-    pass
-
-
-def read_items(path, check):
-    try:
-        report = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise InputError(f"no report at {path}")
-    except json.JSONDecodeError as error:
-        raise InputError(f"report {path} is not JSON: {error}")
-    section = report.get("checks", {}).get(check) if isinstance(report, dict) else None
-    if not isinstance(section, dict) or not isinstance(section.get("items"), list):
-        raise InputError(f"report {path} has no {check} section")
-    items = []
-    for item in section["items"]:
-        if not isinstance(item, dict) or "name" not in item or "status" not in item:
-            raise InputError(f"report {path}: an item of {check} has no name or status")
-        items.append((item["name"], item["status"]))
-    return items
+from case_rate import InputError, read_items
 
 
 def caught(clean, fault, item):
