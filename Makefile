@@ -9,10 +9,11 @@ MAGIC_VIEWS := magic -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl
 BUILD := build
 GEN := $(BUILD)/gen/windo-gen
 CELLS := $(sort $(basename $(notdir $(wildcard sticks/*.cpp))))
-APT_PACKAGES := cmake g++ make libboost-graph-dev ccache python3-pytest
-TOOLS := magic ngspice openroad signoff
-# pytest comes from apt, so the tests run on the system Python that apt serves
-PYTEST := /usr/bin/python3 -m pytest
+APT_PACKAGES := cmake g++ make libboost-graph-dev ccache python3-pytest python3-numpy
+TOOLS := magic ngspice openroad signoff iverilog
+# pytest and numpy come from apt, so the tests and the characteriser run on the system Python that apt serves
+PYTHON := /usr/bin/python3
+PYTEST := $(PYTHON) -m pytest
 
 # compiles are cached on paths relative to the checkout, so a fault build in signoff's copy
 # of the project recompiles only the files its patch touches
@@ -26,11 +27,23 @@ export CCACHE_MAXSIZE := 200M
 CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.cpp))))
 CASE_GEN := $(BUILD)/gen/windo-cases
 
+# the kit's cells of the nearest function, characterised beside ours into build/kit only
+KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__a22o_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__clkdlybuf4s50_1 \
+  sky130_fd_sc_hd__clkbuf_4
+# ngspice runs at once: JOBS, else the count that make -j gives, else every core
+JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell nproc))
+
 MAGS := $(CELLS:%=$(BUILD)/mag/%.mag)
 GDSS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEFS := $(CELLS:%=$(BUILD)/lef/%.lef)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
+CORNER_NAMES := tt_025C_1v80 ss_100C_1v60
+LIBS := $(CORNER_NAMES:%=$(BUILD)/lib/windo__%.lib)
+KIT_LIBS := $(CORNER_NAMES:%=$(BUILD)/kit/kit__%.lib)
+VERILOGS := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all deps gen views cases release-views test pin-access check clean
+.PHONY: all deps gen views extract lib verilog cases release-views test pin-access check clean
 
 all: deps views
 
@@ -67,6 +80,25 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(BUILD)/mag/%.mag magic/views.tcl
 
 views: $(MAGS) $(GDSS) $(LEFS)
 
+# signoff's extraction is the netlist that its arcs check simulates again
+$(BUILD)/extracted/windo_%.spice: $(BUILD)/gds/windo_%.gds cdl/windo_%.cdl
+	signoff extract signoff/windo.toml windo_$* >/dev/null
+
+$(KIT_EXTRACTED):
+	signoff extract signoff/windo.toml $(notdir $(basename $@)) >/dev/null
+
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
+
+lib: $(LIBS) $(KIT_LIBS)
+
+$(LIBS) $(KIT_LIBS) &: $(EXTRACTED) $(KIT_EXTRACTED) $(LEFS) $(wildcard char/*.py) char/cells.toml signoff/windo.toml signoff/windo.limits.toml
+	$(PYTHON) -m char --jobs $(JOBS)
+
+verilog: $(VERILOGS)
+
+$(VERILOGS) &: $(LIBS) $(wildcard char/*.py)
+	$(PYTHON) -m char.verilog $(LIBS:%=--lib %) --out $(BUILD)/verilog
+
 # a case the router misses leaves its log and no layout; tests/case_rate.py counts it
 cases: $(CASE_GEN)
 	@mkdir -p $(BUILD)/cases/mag $(BUILD)/cases/gds $(BUILD)/cases/lef $(BUILD)/cases/logs
@@ -81,9 +113,11 @@ cases: $(CASE_GEN)
 	done
 
 # committed copies change only here, so signoff's rebuilt check can catch a stale one
-release-views: views
+release-views: views lib verilog
 	cp $(MAGS) mag/
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOGS) verilog/
 
 test: $(GEN)
 	cd $(BUILD)/gen && ctest --output-on-failure
@@ -92,7 +126,7 @@ test: $(GEN)
 pin-access: views
 	python3 tests/pin_access.py $(LEFS)
 
-check: views cases test pin-access
+check: views lib verilog cases test pin-access
 	signoff run signoff/windo.toml
 	signoff run signoff/cases.toml
 	python3 tests/case_rate.py --report $(BUILD)/signoff/cases/report.json --logs $(BUILD)/cases/logs tests/cases
