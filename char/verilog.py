@@ -301,7 +301,7 @@ def expression_text(tree):
 
 
 def delay_text(value):
-    return f"{value:.6f}".rstrip("0").rstrip(".")
+    return f"{value:.9f}".rstrip("0").rstrip(".")
 
 
 def path_text(path):
