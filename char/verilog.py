@@ -256,7 +256,7 @@ def read_library(path):
     cells = [read_cell(group, scale) for group in library.all("cell")]
     if not cells:
         raise library.error("the library has no cell")
-    return library, cells
+    return cells
 
 
 def shape(cell):
@@ -374,9 +374,9 @@ def model_text(cell, command):
 
 
 def write(libraries, out, command):
-    first, cells = read_library(libraries[0])
+    cells = read_library(libraries[0])
     for path in libraries[1:]:
-        compare(cells, read_library(path)[1], libraries[0], path)
+        compare(cells, read_library(path), libraries[0], path)
     texts = {cell.name: model_text(cell, command) for cell in cells}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
