@@ -43,7 +43,7 @@ LIBS := $(CORNER_NAMES:%=$(BUILD)/lib/windo__%.lib)
 KIT_LIBS := $(CORNER_NAMES:%=$(BUILD)/kit/kit__%.lib)
 VERILOGS := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all deps gen views extract lib verilog cases release-views test pin-access check clean
+.PHONY: all deps gen views extract lib verilog kit-comparison cases release-views test pin-access check clean
 
 all: deps views
 
@@ -94,6 +94,12 @@ lib: $(LIBS) $(KIT_LIBS)
 $(LIBS) $(KIT_LIBS) &: $(EXTRACTED) $(KIT_EXTRACTED) $(LEFS) $(wildcard char/*.py) char/cells.toml signoff/windo.toml signoff/windo.limits.toml
 	$(PYTHON) -m char --jobs $(JOBS)
 
+# the headline comparison, committed; the run is named by the commit of the sources it was made from
+RUN ?= make lib of $(shell git rev-parse --short HEAD 2>/dev/null || echo an uncommitted tree)
+kit-comparison: $(LIBS) $(KIT_LIBS)
+	$(PYTHON) -m char.compare $(LIBS:%=--lib %) $(KIT_LIBS:%=--kit %) --run "$(RUN)" \
+	  --csv doc/kit_comparison.csv --markdown doc/kit_comparison.md
+
 verilog: $(VERILOGS)
 
 $(VERILOGS) &: $(LIBS) $(wildcard char/*.py)
@@ -119,7 +125,8 @@ release-views: views lib verilog
 	cp $(LIBS) lib/
 	cp $(VERILOGS) verilog/
 
-test: $(GEN)
+# some tests read the libraries and simulate their entries again
+test: $(GEN) lib verilog
 	cd $(BUILD)/gen && ctest --output-on-failure
 	$(PYTEST) -q tests
 

@@ -46,13 +46,12 @@ def library_cells(config):
 def cost(cell, netlist):
     """Slot events of the cell's runs times its transistors, a fixed guess at its share of the time."""
     capacity, runs = deck.best_packing(model.groups_of(cell))
-    devices = sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "Xx")
-    return capacity * sum(run.events for run in runs) * devices
+    return capacity * sum(run.events for run in runs) * deck.transistors(netlist)
 
 
-def job(task):
-    cell, corner, netlist, pdk, folder = task
-    return run.characterise(cell, corner, netlist, pdk, folder)
+def job(numbered):
+    index, (cell, corner, netlist, pdk, folder) = numbered
+    return index, run.characterise(cell, corner, netlist, pdk, folder)
 
 
 def main(argv=None):
@@ -104,12 +103,16 @@ def main(argv=None):
         sys.exit(f"char: {error}")
 
     print(f"char: {len(tasks)} runs of {len(names)} cells at {len(corner_list)} corners, {options.jobs} at once", flush=True)
+    # results are kept by task, so the libraries do not depend on which run ends first
+    done = {}
     with multiprocessing.Pool(max(1, min(options.jobs, len(tasks)))) as pool:
         try:
-            results = pool.map(job, tasks, chunksize=1)
+            for index, result in pool.imap_unordered(job, list(enumerate(tasks)), chunksize=1):
+                done[index] = result
         except (run.RunError, model.CellError) as error:
             pool.terminate()
             sys.exit(f"char: {error}; no Liberty was written")
+    results = [done[index] for index in range(len(tasks))]
 
     for kit in (False, True):
         for corner in corner_list:

@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+from pathlib import Path
 
 from .model import grid
 
@@ -12,6 +13,10 @@ LEAKAGE_HOLD_NS = 6.0
 LEAKAGE_AVERAGE_NS = 0.5
 MAX_STEP = "10p"
 TAIL_NS = 0.05
+METER_FARADS = 1e-12
+METER_OHMS = 1e9
+# KLU halves the time of a circuit of this many transistors or more, and doubles that of a small one
+KLU_DEVICES = 60
 
 
 @dataclasses.dataclass
@@ -72,6 +77,13 @@ def leakage_runs(states, capacity):
     return [Run([], [], 1, states[at:at + capacity]) for at in range(0, len(states), capacity)]
 
 
+def transistors(netlist):
+    try:
+        return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "Xx")
+    except OSError:
+        return 0
+
+
 def node(slot, pin):
     return f"s{slot}_{pin.lower()}"
 
@@ -87,9 +99,9 @@ class Deck:
         self.capacity, runs = best_packing(groups)
         self.runs = runs + leakage_runs(states, self.capacity)
         self.slews, self.loads = grid(cell)
+        self.devices = transistors(netlist)
         self.measures = []
         self.lines = []
-        self.windows = {}
 
     def times(self, slew_ns, load_ff, settle, quiet=()):
         """The input ramp, the full gap between events, and the start of each event window and of the tail.
@@ -121,6 +133,8 @@ class Deck:
         lines = [f"* {cell.name} at {self.corner['name']}, written by python3 -m char",
                  f".lib {self.pdk}/{MODELS} {self.corner['process']}",
                  f".temp {self.corner['temp']}",
+                 # trapezoidal steps ring in the supply current of a pass-gate cell, which spoils its energy
+                 f".options method=gear{' klu' if self.capacity * self.devices >= KLU_DEVICES else ''}",
                  f".include {self.netlist}"]
         for slot in range(self.capacity):
             lines.append(f"vp{slot} {node(slot, 'vdd')} 0 {self.vdd:g}")
@@ -131,6 +145,12 @@ class Deck:
             ports = [node(slot, pin) if pin in cell.inputs + cell.outputs else
                      node(slot, "vdd") if pin in ("VPWR", "VPB") else "0" for pin in cell.ports]
             lines.append(f"x{slot} {' '.join(ports)} {cell.name}")
+            # charge meters: a source's current integrated on 1 pF by the simulator itself. A measure that
+            # integrates the sampled current instead swings by 0.2 fC where its window meets an edge's breakpoint.
+            # The resistor gives the operating point a path, and its 1 ms time constant holds over a run
+            for source in [f"vp{slot}"] + [f"v{node(slot, pin)}" for pin in cell.inputs]:
+                lines += [f"f{source}_q 0 {source}_q {source} 1", f"c{source}_q {source}_q 0 {METER_FARADS:g}",
+                          f"r{source}_q {source}_q 0 {METER_OHMS:g}"]
         return lines
 
     def set_slots(self, slots, ramp, events, load_ff):
@@ -164,24 +184,23 @@ class Deck:
                     way = "rise" if wave.level(edge.event) else "fall"
                     out = "rise" if edge.rise else "fall"
                     begin, end = events[edge.event - 1], events[edge.event]
-                    self.windows[key, point] = end - begin
                     first, last = (low, high) if edge.rise else (high, low)
                     watch = f"v({node(slot, edge.output)})"
                     self.measure("delay", key, point, index, f"trig v({node(slot, edge.related)}) val={half:g} {way}=1 td={begin:.6f}n "
                                  f"targ {watch} val={half:g} {out}=1 td={begin:.6f}n")
                     self.measure("slew", key, point, index, f"trig {watch} val={first:g} {out}=1 td={begin:.6f}n "
                                  f"targ {watch} val={last:g} {out}=1 td={begin:.6f}n")
-                    self.measure("charge", key, point, index, f"integ i(vp{slot}) from={begin:.6f}n to={end:.6f}n")
-                    tail = min(0.2, (end - begin) / 10)
-                    self.measure("standing", key, point, index, f"avg i(vp{slot}) from={end - tail:.6f}n to={end:.6f}n")
+                    for kind, at in (("meter_begin", begin), ("meter_end", end)):
+                        self.measure(kind, key, point, index, f"find v(vp{slot}_q) at={at:.6f}n")
                     self.measure("final", key, point, index, f"find {watch} at={end:.6f}n")
                 if point == (0, 0):
                     for at, slot in enumerate(group.slots):
                         for pin, wave in slot.waves.items():
                             for event in wave.events:
                                 way = "rise" if wave.level(event) else "fall"
-                                self.measure("input", (pin, way), point, index,
-                                             f"integ i(v{node(offset + at, pin)}) from={events[event - 1]:.6f}n to={events[event]:.6f}n")
+                                meter = f"v(v{node(offset + at, pin)}_q)"
+                                for kind, time in (("input_begin", events[event - 1]), ("input_end", events[event])):
+                                    self.measure(kind, (pin, way, offset + at, event), point, index, f"find {meter} at={time:.6f}n")
             self.lines.append("destroy all")
         self.lines.append(f"echo char: run {index} done")
 

@@ -1,5 +1,3 @@
-"""A reader of Liberty text into nested groups, and of its lookup tables."""
-
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -78,7 +78,6 @@ class Cell:
     kit: bool = False
     modes: list = dataclasses.field(default_factory=list)
     moded: list = dataclasses.field(default_factory=list)
-    cofactors: bool = False
     slow: dict = dataclasses.field(default_factory=dict)
 
     @property
@@ -159,7 +158,7 @@ def make_cell(name, entry, netlist, legal="1"):
     cell = Cell(name, ports, inputs, outputs, expressions, drive_of(name), settle_of(entry),
                 Expression(legal), entry.get("stacks"), ("CLK", "FCLK") if "stacks" in entry else (),
                 bool(entry.get("kit")), list(entry.get("modes", [])), list(entry.get("moded", [])),
-                bool(entry.get("cofactors")), {pin: settle_of(entry["slow"][pin]) for pin in entry.get("slow", {})})
+                {pin: settle_of(entry["slow"][pin]) for pin in entry.get("slow", {})})
     for pin in list(cell.legal.names) + list(cell.slow):
         if pin not in inputs:
             raise CellError(f"{name}: {pin} of the cell table or legal is no input")
@@ -226,16 +225,10 @@ def dynamic_groups(cell):
 
 
 def matters(cell, pin, side, other, moved):
-    """Whether a side input can change an arc: it is in a moving output's function (cofactors, where the
-    cell's other inputs reach its outputs only through gates that are off)."""
-    if not cell.cofactors:
-        return any(other in cell.functions[output].names for output in moved)
-    flipped = dict(side, **{other: 1 - side[other]})
-    for level in (0, 1):
-        here, there = dict(side, **{pin: level}), dict(flipped, **{pin: level})
-        if any(cell.functions[output](here) != cell.functions[output](there) for output in cell.outputs):
-            return True
-    return False
+    """Whether a side input can change an arc. One that no moving output's function names is held low.
+    One that leaves the levels alone can still move an inner node (windo_tclkmux2_1's CTRL2 arc to FT2 was
+    7.5% slower with TAP2 high), so it is kept."""
+    return any(other in cell.functions[output].names for output in moved)
 
 
 def static_groups(cell):

@@ -7,13 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .deck import Deck, edge_key
+from .deck import METER_FARADS, Deck, edge_key
 from .model import groups_of, leakage_states, rising_outputs
 
 VALUE = re.compile(r"^(m\d+)\s*=\s*(\S+)")
 FAILED = re.compile(r"^(?:Error|error)\b.*?\b(m\d+)\b")
 SETTLED = 0.1
-KINDS = {"delay": "delay", "slew": "slew", "charge": "supply charge", "standing": "standing current", "final": "final level"}
+KINDS = {"delay": "delay", "slew": "slew", "meter_begin": "supply charge", "meter_end": "supply charge", "final": "final level"}
 
 
 class RunError(RuntimeError):
@@ -40,7 +40,7 @@ def where(deck, measure):
     run = deck.runs[measure.run]
     if measure.kind == "leakage":
         return f"leakage in state {measure.key}"
-    if measure.kind == "input":
+    if measure.kind.startswith("input"):
         return f"the charge of {measure.key[0]} ({measure.key[1]}) at slew {deck.slews[0]:.4g} ns"
     arcs = [arc.name for group in run.groups for arc in group.arcs
             if group.name == measure.key[0] and any(edge_key(group, edge) == measure.key for edge in arc.rises + arc.falls)]
@@ -88,7 +88,7 @@ def results(deck, values):
               for run in deck.runs for group in run.groups for arc in group.arcs for edge in arc.rises + arc.falls}
     edges = collections.defaultdict(dict)
     for measure in deck.measures:
-        if measure.point is not None and measure.kind not in ("input",):
+        if measure.point is not None and not measure.kind.startswith("input"):
             edges[measure.key, measure.point][measure.kind] = values[measure.name]
     for (key, point), found in edges.items():
         i, j = point
@@ -100,13 +100,14 @@ def results(deck, values):
         if not found["slew"] > 0:
             raise RunError(f"{label}: the slew of state slot {key[1]} in {key[0]} is {found['slew']:.4g} s "
                            f"at slew {deck.slews[i]:.4g} ns, load {deck.loads[j]:.4g} fF")
-        drawn = -vdd * found["charge"]
-        standing = -vdd * found["standing"] * deck.windows[key, point] * 1e-9
+        # leakage over a window of a few ns is under a thousandth of a fJ and is left in, because the current at
+        # a window's end is still the edge's tail, and taking it for leakage moved a pass gate's cycle by 0.4 fJ
+        drawn = -vdd * (found["meter_end"] - found["meter_begin"]) * METER_FARADS
         load = deck.loads[j] * 1e-15 * vdd * vdd
         # a pass gate charges the load from its input, so the supply's energy holds no share of it
         loads = rising[key] * load
         charged = drawn > 0.5 * loads
-        found["energy"] = drawn - standing - (loads if charged else 0.0)
+        found["energy"] = drawn - (loads if charged else 0.0)
 
     arcs = []
     for run in deck.runs:
@@ -120,10 +121,13 @@ def results(deck, values):
                     tables[edge_name] = slowest(keys, edges, deck)
                 arcs.append((arc, tables))
 
-    inputs = collections.defaultdict(list)
+    meters = collections.defaultdict(dict)
     for measure in deck.measures:
-        if measure.kind == "input":
-            inputs[measure.key].append(abs(values[measure.name]) / vdd)
+        if measure.kind.startswith("input"):
+            meters[measure.key][measure.kind] = values[measure.name]
+    inputs = collections.defaultdict(list)
+    for (pin, way, _, _), found in meters.items():
+        inputs[pin, way].append(abs(found["input_end"] - found["input_begin"]) * METER_FARADS / vdd)
     capacitance = {}
     for pin in cell.inputs:
         rises, falls = inputs.get((pin, "rise"), []), inputs.get((pin, "fall"), [])

@@ -1,5 +1,3 @@
-"""Verilog models of the cells of a Liberty library, with specify delays taken from its tables."""
-
 import argparse
 import itertools
 import re

@@ -209,6 +209,11 @@ The issues that follow the first four cells were read once, with the project as 
      - Severity
      - Fix
      - Covered by
+   * - N1
+     - With one ngspice start per arc, every arc pays the model load of about 6 s on its own. The library's 186 arcs at two corners then cost 41 to 64 CPU minutes against the 20 of the first plan, and a CI run of the first four cells alone, with 42 arcs a corner, would stay inside its time and hide the cost until the last cells came.
+     - low
+     - ngspice starts once for each cell and corner and runs every arc and grid point in its control loop. The side states of an arc are instances of one circuit, and the README projects the measured cost of the built cells to all nine.
+     - The characteriser (char/) and its run of the four cells on 2 cores with the projection to the full library (README, Characterisation). The projection is over the 35 CPU minutes of the budget, so signoff/pending holds it with its figure.
    * - N4
      - The committed fault patches hold context lines of the files they change. Once the stick devices take the CDL's instance names, tests/faults/swap_ac_cdlao22.patch no longer applies, and once the router is split into units, router_li1_spacing.patch names a function in a file that no longer holds it. A fault that can't be planted fails, so CI can't be green, and a patch edited only until it applies again could miss the case it was made for.
      - high

@@ -18,7 +18,7 @@ CORNER = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}
 
 def dand2f(tmp_path):
     netlist = tmp_path / "windo_dand2f_1.spice"
-    netlist.write_text((CASES / "windo_dand2f_1.spice").read_text())
+    netlist.write_text((ROOT / "cdl" / "windo_dand2f_1.cdl").read_text())
     return model.make_cell("windo_dand2f_1", {"stacks": [["A", "B"]]}, netlist, "CLK | !FCLK | !(A & B)"), netlist
 
 
@@ -89,7 +89,7 @@ def test_netlist_without_the_cell_fails(tmp_path):
 
 def test_truncated_netlist_fails(tmp_path):
     netlist = tmp_path / "windo_dand2f_1.spice"
-    netlist.write_text((CASES / "windo_dand2f_1.spice").read_text().split(".ends")[0])
+    netlist.write_text((ROOT / "cdl" / "windo_dand2f_1.cdl").read_text().split(".ENDS")[0])
     with pytest.raises(model.CellError):
         model.subckt_ports(netlist, "windo_dand2f_1")
 
@@ -203,7 +203,7 @@ def test_failed_run_leaves_no_liberty(tmp_path):
     extracted, lef, out = tmp_path / "extracted", tmp_path / "lef", tmp_path / "lib"
     for path in (extracted, lef, out):
         path.mkdir()
-    (extracted / "windo_dand2f_1.spice").write_text((CASES / "windo_dand2f_1.spice").read_text())
+    (extracted / "windo_dand2f_1.spice").write_text((ROOT / "cdl" / "windo_dand2f_1.cdl").read_text())
     (lef / "windo_dand2f_1.lef").write_text("MACRO windo_dand2f_1\n  SIZE 4.600 BY 2.720 ;\nEND windo_dand2f_1\n")
     stale = out / "windo__tt_025C_1v80.lib"
     stale.write_text("library (old) { }\n")

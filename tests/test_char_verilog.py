@@ -356,3 +356,67 @@ def test_testbench_passes(tmp_path, fixture):
     assert run.returncode == 0, run.stderr
     assert not [line for line in lines if line.startswith("FAIL")], run.stdout
     assert "PASS" in lines, run.stdout
+
+
+# the models that make verilog wrote from the characterised libraries
+
+BUILT = ROOT / "build" / "verilog"
+BUILT_LIB = ROOT / "build" / "lib" / "windo__tt_025C_1v80.lib"
+
+
+def built_model(fixture):
+    path = BUILT / f"{CELLS[fixture]}.v"
+    assert path.is_file(), f"{path} is missing; make verilog writes it"
+    return path
+
+
+POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def generic_bench(model, powered):
+    """A testbench that drives every input of the model through every vector, with power pins where they are ports."""
+    found = re.search(r"\bmodule\s+(\w+)", model)
+    name, body = found[1], model[found.end():]
+    signals = [pin for pin in dict.fromkeys(re.findall(r"\binput\s+(?:wire\s+)?(\w+)", body)) if pin not in POWER_PINS]
+    outputs = [pin for pin in dict.fromkeys(re.findall(r"\boutput\s+(?:wire\s+)?(\w+)", body)) if pin not in POWER_PINS]
+    power = list(POWER_PINS) if powered else []
+    lines = ["`timescale 1ns/1ps", "module bench;"]
+    lines += [f"  reg {pin} = 1'b0;" for pin in signals] + [f"  wire {pin};" for pin in outputs]
+    lines += [f"  supply1 {pin};" if pin in ("VPWR", "VPB") else f"  supply0 {pin};" for pin in power]
+    ports = ", ".join(f".{pin}({pin})" for pin in signals + outputs + power)
+    lines += [f"  {name} dut ({ports});", "  integer step;", "  initial begin",
+              f"    for (step = 0; step < {2 ** len(signals)}; step = step + 1) begin",
+              f"      {{{', '.join(signals)}}} = step;", "      #5;", "    end", '    $display("PASS");', "    $finish;",
+              "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("options", [[], ["-gspecify"], ["-DUSE_POWER_PINS"], ["-DUSE_POWER_PINS", "-gspecify"]])
+@pytest.mark.parametrize("fixture", sorted(CELLS))
+def test_built_model_simulates_without_a_warning(tmp_path, fixture, options):
+    model = built_model(fixture)
+    (tmp_path / "bench.v").write_text(generic_bench(model.read_text(), "-DUSE_POWER_PINS" in options))
+    built = icarus("iverilog", "-Wall", "-g2012", *options, "-o", "bench.vvp", str(model), "bench.v", cwd=tmp_path)
+    assert built.returncode == 0 and not (built.stdout + built.stderr).strip(), built.stdout + built.stderr
+    run = icarus("vvp", "-n", "bench.vvp", cwd=tmp_path)
+    assert run.returncode == 0 and "PASS" in run.stdout.splitlines(), run.stdout + run.stderr
+    assert not [line for line in run.stdout.splitlines() + run.stderr.splitlines() if "warning" in line.lower()], run.stdout
+
+
+@pytest.mark.parametrize("fixture", sorted(CELLS))
+def test_built_delays_are_the_middle_entries(fixture):
+    library = libparse.read(BUILT_LIB)
+    cell = next(group for group in library.all("cell") if group.name == CELLS[fixture])
+    paths = specify_paths(built_model(fixture).read_text())
+    for (related, output), (_, _, rise, fall) in paths.items():
+        entries = {"cell_rise": [], "cell_fall": []}
+        for pin in cell.all("pin"):
+            for timing in pin.all("timing") if pin.name == output else []:
+                if str(timing.get("related_pin")).strip('"') == related:
+                    for kind in entries:
+                        entries[kind] += [libparse.table(group).entry(3, 3) for group in timing.all(kind)]
+        slowest = {kind: max(values) for kind, values in entries.items() if values}
+        assert slowest, f"{related} to {output} has no table"
+        # a pair with one edge only gives that entry for both
+        assert rise == pytest.approx(slowest.get("cell_rise", slowest.get("cell_fall")), abs=1e-6)
+        assert fall == pytest.approx(slowest.get("cell_fall", slowest.get("cell_rise")), abs=1e-6)
