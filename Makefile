@@ -91,7 +91,9 @@ extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 lib: $(LIBS) $(KIT_LIBS)
 
-$(LIBS) $(KIT_LIBS) &: $(EXTRACTED) $(KIT_EXTRACTED) $(LEFS) $(wildcard char/*.py) char/cells.toml signoff/windo.toml signoff/windo.limits.toml
+CHARACTERISER := $(addprefix char/,__init__.py __main__.py logic.py model.py deck.py run.py liberty.py cells.toml)
+
+$(LIBS) $(KIT_LIBS) &: $(EXTRACTED) $(KIT_EXTRACTED) $(LEFS) $(CHARACTERISER) signoff/windo.toml signoff/windo.limits.toml
 	$(PYTHON) -m char --jobs $(JOBS)
 
 # the headline comparison, committed; the run is named by the commit of the sources it was made from
@@ -102,7 +104,7 @@ kit-comparison: $(LIBS) $(KIT_LIBS)
 
 verilog: $(VERILOGS)
 
-$(VERILOGS) &: $(LIBS) $(wildcard char/*.py)
+$(VERILOGS) &: $(LIBS) char/verilog.py char/libparse.py
 	$(PYTHON) -m char.verilog $(LIBS:%=--lib %) --out $(BUILD)/verilog
 
 # a case the router misses leaves its log and no layout; tests/case_rate.py counts it
@@ -120,6 +122,7 @@ cases: $(CASE_GEN)
 
 # committed copies change only here, so signoff's rebuilt check can catch a stale one
 release-views: views lib verilog
+	@mkdir -p lib verilog
 	cp $(MAGS) mag/
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/

@@ -13,7 +13,7 @@ WORDS = {
     "area_um2": ("area", "um2"),
     "data_delay_ps": ("slowest arc from a data input", "ps"),
     "clk_delay_ps": ("evaluate arc from CLK", "ps"),
-    "cycle_energy_fj": ("energy of one rise and fall", "fJ"),
+    "cycle_energy_fj": ("energy of one rise and fall, with the input pins", "fJ"),
     "leakage_nw": ("leakage, mean over states", "nW"),
 }
 CLOCKS = ("CLK", "FCLK")
@@ -95,23 +95,35 @@ def clock_delay(cell, time):
     raise CompareError(f"{cell.where()}: dynamic cell {cell.name} has no evaluate arc from CLK")
 
 
-def cycle_energy(cell, energy, arc):
-    """Internal energy of one rise and one fall at the middle slew and load. A dynamic cell takes its
-    evaluate arc from CLK and the largest of its precharge arcs; a static cell the arc that sets its delay."""
+def pin_capacitance(cell, name):
+    pins = [pin for pin in cell.all("pin") if pin.name == name]
+    if not pins:
+        raise CompareError(f"{cell.where()}: cell {cell.name} has no pin {name}")
+    return number(pins[0], "capacitance")
+
+
+def cycle_energy(cell, energy, arc, volts):
+    """Energy of one rise and one fall at the middle slew and load: the internal energy and the charging of the
+    input pins that switch. A dynamic cell takes its evaluate arc from CLK and the largest of its precharge arcs,
+    with CLK and FCLK switching, and a static cell the arc that sets its delay."""
+    related = arc.split(" to ")[0]
+    switching = list(CLOCKS) if is_dynamic(cell) else [related]
+    # a pass gate's load is charged through its input, so the pins' part carries it
+    pins = sum(pin_capacitance(cell, name) for name in switching) * volts ** 2
     if is_dynamic(cell):
         rise = [middle(power, "rise_power") for pin, power in powers(cell)
                 if str(power.get("related_pin", "")).strip('"') == "CLK" and power.all("rise_power")]
         fall = [middle(power, "fall_power") for pin, power in powers(cell)
                 if str(power.get("related_pin", "")).strip('"') == "CLK" and power.all("fall_power")]
     else:
-        related, output = arc.split(" to ")[0], arc.split(" to ")[1].split()[0]
+        output = arc.split(" to ")[1].split()[0]
         chosen = [power for pin, power in powers(cell) if pin.name == output
                   and str(power.get("related_pin", "")).strip('"') == related]
         rise = [middle(power, "rise_power") for power in chosen if power.all("rise_power")]
         fall = [middle(power, "fall_power") for power in chosen if power.all("fall_power")]
     if not rise or not fall:
         raise CompareError(f"{cell.where()}: cell {cell.name} lacks a rise or fall energy for {arc}")
-    return (max(rise) + max(fall)) * energy
+    return (max(rise) + max(fall) + pins) * energy
 
 
 def figures(cell, library, inputs=None):
@@ -121,7 +133,7 @@ def figures(cell, library, inputs=None):
     leakage = scale(library, "leakage_power_unit", {"1nw": 1.0, "1pw": 1e-3})
     delay, arc = data_delay(cell, time, inputs)
     found = {"area_um2": number(cell, "area"), "data_delay_ps": delay, "arc": arc,
-             "cycle_energy_fj": cycle_energy(cell, energy, arc), "leakage_nw": number(cell, "cell_leakage_power") * leakage}
+             "cycle_energy_fj": cycle_energy(cell, energy, arc, number(library, "nom_voltage")), "leakage_nw": number(cell, "cell_leakage_power") * leakage}
     if is_dynamic(cell):
         found["clk_delay_ps"] = clock_delay(cell, time)
     return found
@@ -178,9 +190,12 @@ def markdown_text(found, run):
              "",
              "A dynamic cell is compared by its slowest evaluate arc from a data input, which every stage after the first "
              "sees. Its evaluate arc from CLK, which a first stage sees, is set beside the same kit delay. The kit cell "
-             "gives its slowest arc from an input to its output, either edge. Energy is the internal energy of one "
-             "evaluate and the largest precharge of a dynamic cell, and of one rise and fall of the static cell's slowest "
-             "arc, without the load's own energy. A ratio above 1.0 means that the Windo cell is the larger, slower or "
+             "gives its slowest arc from an input to its output, either edge. Energy is that of one evaluate and the "
+             "largest precharge of a dynamic cell, and of one rise and fall of the static cell's slowest arc: the internal "
+             "energy and the charging of the input pins that switch (CLK and FCLK, or the arc's input), without the load's "
+             "own. windo_tclkmux2_1 passes its inputs to its outputs through transmission gates, so its supply gives almost "
+             "nothing and its input pins carry the energy. A ratio above 1.0 means that the Windo cell is the larger, "
+             "slower or "
              "costlier.",
              ""]
     for corner in dict.fromkeys(row[2] for row in found):

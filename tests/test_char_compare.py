@@ -8,6 +8,7 @@ from char import compare, libparse
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = """library ("{name}") {{
   time_unit : "1ns";
+  nom_voltage : 1.8;
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
   lu_table_template ("delay_7x7") {{
@@ -32,6 +33,13 @@ def table(kind, template, middle):
     return f'{kind} ("{template}") {{ values ({rows}); }}'
 
 
+PIN_PF = 0.001
+
+
+def inputs(*names):
+    return "".join(f'pin ("{name}") {{ direction : "input"; capacitance : {PIN_PF}; }}\n' for name in names)
+
+
 def static_cell(name, arcs, area=10, leakage=0.01):
     """arcs: [(related, rise ns, fall ns, rise pJ, fall pJ)] to X."""
     timing = "".join(f'timing () {{ related_pin : "{related}"; timing_sense : "positive_unate"; '
@@ -39,7 +47,7 @@ def static_cell(name, arcs, area=10, leakage=0.01):
                      f'internal_power () {{ related_pin : "{related}"; {table("rise_power", "energy_7x7", up)} '
                      f'{table("fall_power", "energy_7x7", down)} }}\n'
                      for related, rise, fall, up, down in arcs)
-    return (f'cell ("{name}") {{ area : {area}; cell_leakage_power : {leakage};\n'
+    return (f'cell ("{name}") {{ area : {area}; cell_leakage_power : {leakage};\n{inputs("A", "B")}'
             f'pin ("X") {{ direction : "output"; function : "A & B";\n{timing}}} }}\n')
 
 
@@ -53,7 +61,7 @@ def dynamic_cell(name, data, clock, energies, area=20, leakage=0.02):
     power = f'internal_power () {{ related_pin : "CLK"; {table("rise_power", "energy_7x7", energies[0])} }}\n'
     power += "".join(f'internal_power () {{ related_pin : "CLK"; when : "S{at}"; {table("fall_power", "energy_7x7", value)} }}\n'
                      for at, value in enumerate(energies[1]))
-    return (f'cell ("{name}") {{ area : {area}; cell_leakage_power : {leakage};\n'
+    return (f'cell ("{name}") {{ area : {area}; cell_leakage_power : {leakage};\n{inputs("A", "B", "CLK", "FCLK")}'
             f'statetable ("CLK FCLK A B", "IQ") {{ table : "H H H H : - : H"; }}\n'
             f'pin ("X") {{ direction : "output"; function : "IQ";\n{timing}{power}}} }}\n')
 
@@ -92,13 +100,14 @@ def test_clock_arc_is_set_beside_the_kit_delay(tmp_path):
 def test_cycle_energy_takes_the_largest_precharge(tmp_path, precharge):
     found = figures_of(tmp_path, dynamic_cell("windo_dand2f_1", {"A": 0.2, "B": 0.2}, 0.2, (0.02, precharge)), KIT)
     ours, theirs, _ = found["cycle_energy_fj"]
-    assert ours == pytest.approx(29) and theirs == pytest.approx(12)
+    pins = 1.8 ** 2 * PIN_PF * 1000
+    assert ours == pytest.approx(29 + 2 * pins) and theirs == pytest.approx(12 + pins)
 
 
 def test_kit_energy_follows_its_slowest_arc(tmp_path):
     kit = static_cell("kit_and2_1", [("A", 0.100, 0.120, 0.010, 0.002), ("B", 0.130, 0.090, 0.020, 0.005)])
     found = figures_of(tmp_path, dynamic_cell("windo_dand2f_1", {"A": 0.2, "B": 0.2}, 0.2, (0.02, [0.01])), kit)
-    assert found["cycle_energy_fj"][1] == pytest.approx(25)
+    assert found["cycle_energy_fj"][1] == pytest.approx(25 + 1.8 ** 2 * PIN_PF * 1000)
 
 
 def test_area_and_leakage(tmp_path):

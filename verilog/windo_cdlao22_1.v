@@ -1,0 +1,88 @@
+// written by python3 -m char.verilog --lib build/lib/windo__tt_025C_1v80.lib --lib build/lib/windo__ss_100C_1v60.lib --out build/verilog
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+primitive windo_cdlao22_1_state (IQ, CLK, FCLK, A, B, C, D);
+    output IQ;
+    input  CLK, FCLK, A, B, C, D;
+    reg    IQ;
+
+    table
+    // CLK FCLK A B C D : IQ : IQ+
+       0   0    ? ? ? ? : ?  : 0;
+       0   1    0 ? 0 ? : ?  : 0;
+       0   1    0 ? 1 0 : ?  : 0;
+       0   1    1 0 0 ? : ?  : 0;
+       0   1    1 0 1 0 : ?  : 0;
+       0   1    1 1 ? ? : ?  : -;
+       0   1    0 ? 1 1 : ?  : -;
+       0   1    1 0 1 1 : ?  : -;
+       1   0    ? ? ? ? : ?  : -;
+       1   1    1 1 ? ? : ?  : 1;
+       1   1    0 ? 1 1 : ?  : 1;
+       1   1    1 0 1 1 : ?  : 1;
+       1   1    0 ? 0 ? : ?  : -;
+       1   1    0 ? 1 0 : ?  : -;
+       1   1    1 0 0 ? : ?  : -;
+       1   1    1 0 1 0 : ?  : -;
+    endtable
+endprimitive
+
+`celldefine
+module windo_cdlao22_1 (
+    A,
+    B,
+    C,
+    D,
+    CLK,
+    FCLK,
+    X
+`ifdef USE_POWER_PINS
+    , VPWR
+    , VGND
+    , VPB
+    , VNB
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  CLK;
+    input  FCLK;
+    output X;
+
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    wire IQ;
+    windo_cdlao22_1_state statetable0 (IQ, CLK, FCLK, A, B, C, D);
+
+    wire X_value;
+    assign X_value = IQ;
+    buf buf0 (X, X_value);
+
+    specify
+        // cell_rise and cell_fall at slew index 4, load index 4, the slowest timing group of each pair
+        (A +=> X) = (0.2696706, 0.09758664);
+        (B +=> X) = (0.2737697, 0.1091999);
+        (C +=> X) = (0.2781328, 0.09241449);
+        (D +=> X) = (0.2831995, 0.1048173);
+        (CLK +=> X) = (0.2882933, 0.2785658);
+        // FCLK to X has cell_rise alone, which both edges take
+        (posedge FCLK => (X +: FCLK)) = (0.2882933, 0.2882933);
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -8,10 +8,10 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 
 | cell | function during evaluation | width (um) | state |
 |---|---|---|---|
-| windo_dand2f_1 | X = A & B | 4.60 | layout, DRC, LVS, LEF |
-| windo_cdlao22_1 | X = (A & B) \| (C & D) | 11.04 | layout, DRC, LVS, LEF |
-| windo_tclkdly_1 | Y1, Y2 = !A after tap delays 1 and 2 | 14.72 | layout, DRC, LVS, LEF |
-| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 22.54 | layout, DRC, LVS, LEF |
+| windo_dand2f_1 | X = A & B | 4.60 | layout, DRC, LVS, LEF, Liberty, Verilog |
+| windo_cdlao22_1 | X = (A & B) \| (C & D) | 11.04 | layout, DRC, LVS, LEF, Liberty, Verilog |
+| windo_tclkdly_1 | Y1, Y2 = !A after tap delays 1 and 2 | 14.72 | layout, DRC, LVS, LEF, Liberty, Verilog |
+| windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 22.54 | layout, DRC, LVS, LEF, Liberty, Verilog |
 | windo_dor2f_1 | X = A \| B | | not built |
 | windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | | not built |
 | windo_cdlao21_1 | X = (A & B) \| C | | not built |
@@ -20,7 +20,7 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 
 Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. doc/dynamic_timing.rst gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
 
-The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. Delay and energy against the kit come with the characteriser. No cell changed width when its pins gained access points and met2 left the cells. windo_tclkmux2_1 kept its 49 sites by a new stick and netlist: each group of transmission gates has its own complement inverter beside it (four in place of two), so that no complement runs the length of the cell, and one lane column gives TAP2 and CTRL1 room (without it the cell is 48 sites and does not route).
+The cells are wider than the kit's cells of the nearest function: windo_dand2f_1 is 2.0 times and2_1 (2.30 um), windo_cdlao22_1 3.4 times a22o_1 (3.22 um), and windo_tclkmux2_1 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for most of it. doc/kit_comparison.md sets their delay, energy and leakage beside the kit's, from one run of the characteriser on signoff's extraction of both (make lib JOBS=2 of 3cceac2). At the middle slew and load windo_dand2f_1 evaluates from a data input in 199 ps against 205 ps for and2_1 at tt (0.97) and in 0.99 of and2_1's time at ss, while windo_cdlao22_1 takes 1.04 times a22o_1's time at tt and 1.23 times at ss, so it does not yet earn its place (signoff/pending). No cell changed width when its pins gained access points and met2 left the cells. windo_tclkmux2_1 kept its 49 sites by a new stick and netlist: each group of transmission gates has its own complement inverter beside it (four in place of two), so that no complement runs the length of the cell, and one lane column gives TAP2 and CTRL1 room (without it the cell is 48 sites and does not route).
 
 ## Metal inside the cells
 
@@ -35,6 +35,57 @@ The kit's cells of the same row use li1 alone inside the cell, so a block router
 
 The figures before the pins are those of the layouts released on 40d580f, whose pins had no access point in a block (design review N5).
 
+## Characterisation
+
+`make lib` runs the characteriser, `python3 -m char`, on the netlist that `signoff extract signoff/windo.toml CELL` writes to build/extracted. It writes build/lib/windo__tt_025C_1v80.lib and build/lib/windo__ss_100C_1v60.lib for the built cells, and build/kit/kit__tt_025C_1v80.lib and kit__ss_100C_1v60.lib for the kit cells set beside them (sky130_fd_sc_hd__and2_1, a22o_1, mux2_1, clkdlybuf4s50_1 and clkbuf_4, never released). `make verilog` writes build/verilog/CELL.v from the Liberty, and `make kit-comparison` writes doc/kit_comparison.md and doc/kit_comparison.csv. char/cells.toml gives each cell's stacks or functions, and the legal rule comes from signoff/windo.toml.
+
+| item | value |
+|---|---|
+| corners | tt 1.80 V 25 C and ss 1.60 V 100 C, from signoff/windo.limits.toml, with the kit's combined models |
+| input slews | 7 points, 10 ps to 1.5 ns, geometric, as the 20 to 80% time of a straight ramp |
+| loads | 7 points, 0.5 fF to 60 fF, geometric, times the drive |
+| thresholds | 50% for delay, 20% and 80% for slew |
+| time step | 10 ps at most, Gear integration |
+| energy | supply charge integrated by a meter in the circuit, less the standing current and the load's CV2 where the supply charges it |
+| leakage | every legal state, the supply current after 6 ns of rest |
+
+ngspice is started once for each cell and corner. Every side state of an arc is an instance of the cell in the same circuit, and the arcs of a cell are packed into runs of equal width, so one transient measures every state of a group at one grid point and the largest delay is kept. A data pin of a dynamic cell evaluates X and then ripples it low in the same transient: CLK falls with FCLK held high and the pin falls as soon as CLK is low. The runs of all cells and corners are spread over `JOBS` processes (by default the count that `make -j` gives, else every core), the longest first, and each has its own folder under build/char. A run that stops, a measure that is missing and an output that ends more than 10% from its rail stop the characteriser with the cell, corner, arc and grid point, and no Liberty is left behind.
+
+A dynamic cell's output is a state in Liberty (a statetable on CLK, FCLK and the data pins, and `function : "IQ"`), and CLK is a clock pin. Its arcs are these, as doc/dynamic_timing.rst asks:
+
+| arc | Liberty | state |
+|---|---|---|
+| evaluate from CLK and from FCLK | combinational_rise | the slowest state with one stack alone, FCLK switching with CLK |
+| precharge from CLK falling | combinational_fall, one per evaluated state with its `when` | that state |
+| evaluate from a data pin | combinational_rise | the slowest side state that keeps the pin deciding |
+| precharge ripple from a data pin falling | combinational_fall, `when` CLK low, FCLK high and the stack partners high | the slowest state of the other stacks |
+
+signoff's arcs check simulates every entry that one move of one input can make under the cell's legal rule. It can't reach the evaluate arc from CLK, the precharge arcs and the ripple arcs, because they need CLK and FCLK to move together or a state that legal forbids, and it says so in a note. tests/test_char_figures.py simulates one entry of each of these kinds at the middle slew and load in a deck of its own and holds the table to 2%, and does the same for the delays, energy and a leakage state of the kit's and2_1.
+
+The Verilog model of a dynamic cell is a user-defined primitive written from the statetable. Each path of the specify block takes its delays from the 4th slew and 4th load entry of its tables (the slowest group where a pair has several), and a comment in the block says so. tests/test_char_verilog.py checks that every delay is that entry, and that each model compiles and simulates in Icarus Verilog with no warning.
+
+The run of `make lib JOBS=2` on 3cceac2, held to 2 cores with `taskset -c 0,1` on 2026-12-21, took 1,040 s of wall time and 2,045 s of CPU time (user and system) for the four cells and the five kit cells at both corners. The time of each cell and corner is that of its run folder, from the deck's writing to the last line of ngspice's log.
+
+| cell | arcs per corner | CPU s, tt and ss |
+|---|---|---|
+| windo_dand2f_1 | 7 | 18, 20 |
+| windo_cdlao22_1 | 17 | 177, 223 |
+| windo_tclkdly_1 | 2 | 17, 15 |
+| windo_tclkmux2_1 | 16 | 597, 758 |
+| the four cells | 42 | 1,825 |
+
+The four cells took 1,825 CPU seconds for 84 arcs, which is 21.7 s an arc and 0.44 s a grid point of an arc, against the plan's 0.15 to 0.3 s. windo_tclkmux2_1 takes three quarters of it: 40 transistors in each of 13 instances side by side, whose normal-mode pull-ups need up to 4.7 ns to settle at 60 fF. The cells not built yet are projected from the built cell nearest in kind, by instances times events times transistors:
+
+| cell | projected from | CPU s, tt and ss |
+|---|---|---|
+| windo_dor2f_1 | windo_dand2f_1, 3 instances of about 8 transistors | 78 |
+| windo_cdlao22_2 | windo_cdlao22_1, about 22 transistors | 490 |
+| windo_cdlao21_1 | windo_cdlao22_1, 5 instances of about 16 transistors | 152 |
+| windo_dmux2f_1 | windo_cdlao22_1, 8 instances of about 18 transistors | 274 |
+| windo_clkbuf_4 | the kit's clkbuf_4 | 25 |
+
+The nine cells come to about 2,840 CPU seconds (47 minutes) against the 35 of the budget. Bringing it down from the first runs took the grid and corners as they are and changed the work instead: one ngspice run for each cell and corner in place of one for each arc, the side states of an arc side by side in one circuit and its groups packed into runs of one width, the evaluate and ripple arcs of a data pin in one transient, a short settle for events that measure nothing, settling times sized per cell from the first runs, KLU for the larger circuits and device bypass outside the leakage runs. The overrun stands in signoff/pending.
+
 ## Set-up
 
 Two commands, run from the repository's root:
@@ -42,9 +93,9 @@ Two commands, run from the repository's root:
     make          # installs what is missing (apt), builds the generator and every view under build/
     make check    # runs the unit tests and signoff on every configuration
 
-`make release-views` copies the built views into the committed folders `mag/` and `lef/`. Nothing else writes there, so signoff's `rebuilt` check catches a committed view that no longer matches its sources.
+`make release-views` copies the built views into the committed folders `mag/`, `lef/`, `lib/` and `verilog/`. Nothing else writes there, so signoff's `rebuilt` check catches a committed view that no longer matches its sources.
 
-The project needs these tools on the machine: Magic, ngspice, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command. Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item listed in signoff/pending.
+The project needs these tools on the machine: Magic, ngspice, Icarus Verilog, OpenROAD, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command. Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item listed in signoff/pending.
 
 ## Layout generator
 
@@ -80,7 +131,8 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 | sticks/ | one stick description per cell |
 | cdl/ | one transistor netlist per cell |
 | magic/ | Magic scripts that write GDS and LEF |
-| mag/, lef/ | released views, copied from build/ by `make release-views` |
+| char/ | the characteriser, the Verilog writer and the kit comparison, with char/cells.toml |
+| mag/, lef/, lib/, verilog/ | released views, copied from build/ by `make release-views` |
 | benches/ | schematic sizing decks of the cells, each run by `python3 benches/corners.py benches/DIR/DECK.cir CORNER` in a run folder under build/benches |
 | signoff/ | signoff configurations, the locked limits files and the pending list |
 | tests/ | the router case suite (tests/cases, written by tests/write_cases.py), its rate gate, planted faults |
@@ -88,7 +140,7 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 
 ## CI
 
-`.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs of windo_cdlao22_1 must fail) and router_li1_spacing (drc of case01 must fail) in copies of the project. signoff can't match a drc fault's items to the clean ones (signoff/pending), so `tests/fault_items.py` reads both reports and fails unless case01 passes clean and fails with the fault.
+`.ci/run` prints signoff/pending, installs what is missing and runs `make check`: it builds the generator, every cell view and the router case suite, characterises the cells (`make lib`) and writes their Verilog models, runs the unit tests (ctest and pytest), runs signoff on signoff/windo.toml and signoff/cases.toml, and gates the case suite at 90% complete with tests/case_rate.py. signoff plants the faults swap_ac_cdlao22 (lvs of windo_cdlao22_1 must fail) and router_li1_spacing (drc of case01 must fail) in copies of the project. signoff can't match a drc fault's items to the clean ones (signoff/pending), so `tests/fault_items.py` reads both reports and fails unless case01 passes clean and fails with the fault.
 
 `make check` also runs the pin-access test, `python3 tests/pin_access.py` on every built LEF. It places each cell in OpenROAD on sky130hd rows and tracks in all four orientations, at each of the 17 phases of the site against the met1 tracks and between two kit inverters, and runs the detailed router's pin access. A cell fails when a signal pin of any instance has fewer than two access points, or on any OpenROAD error or warning other than DRT-0349, which the platform's technology LEF raises on every run. The log and report of each cell are kept in build/pin_access/CELL.
 

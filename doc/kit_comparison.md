@@ -1,0 +1,52 @@
+<!-- written by python3 -m char.compare (make kit-comparison) from make lib JOBS=2 of 3cceac2 -->
+# Windo cells beside the kit
+
+Each Windo cell is set beside the sky130_fd_sc_hd cell of the nearest function. Both were characterised by the project's characteriser (char) on the netlist that `signoff extract` writes, with the kit's combined device models, in one run: make lib JOBS=2 of 3cceac2. Delays and energies are taken at the middle slew (122 ps) and the middle load of each cell's grid (5.48 fF at drive 1).
+
+A dynamic cell is compared by its slowest evaluate arc from a data input, which every stage after the first sees. Its evaluate arc from CLK, which a first stage sees, is set beside the same kit delay. The kit cell gives its slowest arc from an input to its output, either edge. Energy is that of one evaluate and the largest precharge of a dynamic cell, and of one rise and fall of the static cell's slowest arc: the internal energy and the charging of the input pins that switch (CLK and FCLK, or the arc's input), without the load's own. windo_tclkmux2_1 passes its inputs to its outputs through transmission gates, so its supply gives almost nothing and its input pins carry the energy. A ratio above 1.0 means that the Windo cell is the larger, slower or costlier.
+
+## tt_025C_1v80
+
+| Windo cell | kit cell | figure | Windo | kit | ratio |
+|---|---|---|---|---|---|
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | area (um2) | 12.51 | 6.256 | 2.00 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | slowest arc from a data input (ps) | 199.1 | 205.1 | 0.97 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | evaluate arc from CLK (ps) | 201.5 | 205.1 | 0.98 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | energy of one rise and fall, with the input pins (fJ) | 43.52 | 26.41 | 1.65 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | leakage, mean over states (nW) | 0.01225 | 0.01266 | 0.97 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | area (um2) | 30.03 | 8.758 | 3.43 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | slowest arc from a data input (ps) | 283.2 | 272.8 | 1.04 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | evaluate arc from CLK (ps) | 288.3 | 272.8 | 1.06 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | energy of one rise and fall, with the input pins (fJ) | 89.7 | 43.41 | 2.07 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | leakage, mean over states (nW) | 0.2536 | 0.01688 | 15.02 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | area (um2) | 40.04 | 10.01 | 4.00 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | slowest arc from a data input (ps) | 504.2 | 554.2 | 0.91 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | energy of one rise and fall, with the input pins (fJ) | 77.05 | 76.28 | 1.01 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | leakage, mean over states (nW) | 0.03231 | 0.01667 | 1.94 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | area (um2) | 61.31 | 11.26 | 5.44 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | slowest arc from a data input (ps) | 146.5 | 363.8 | 0.40 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | energy of one rise and fall, with the input pins (fJ) | 42.02 | 57.8 | 0.73 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | leakage, mean over states (nW) | 0.1067 | 0.02198 | 4.85 |
+
+## ss_100C_1v60
+
+| Windo cell | kit cell | figure | Windo | kit | ratio |
+|---|---|---|---|---|---|
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | area (um2) | 12.51 | 6.256 | 2.00 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | slowest arc from a data input (ps) | 301.9 | 305.8 | 0.99 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | evaluate arc from CLK (ps) | 312.4 | 305.8 | 1.02 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | energy of one rise and fall, with the input pins (fJ) | 34.75 | 21.22 | 1.64 |
+| windo_dand2f_1 | sky130_fd_sc_hd__and2_1 | leakage, mean over states (nW) | 0.0165 | 0.01417 | 1.16 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | area (um2) | 30.03 | 8.758 | 3.43 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | slowest arc from a data input (ps) | 485.2 | 395.8 | 1.23 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | evaluate arc from CLK (ps) | 503.2 | 395.8 | 1.27 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | energy of one rise and fall, with the input pins (fJ) | 71.85 | 35.05 | 2.05 |
+| windo_cdlao22_1 | sky130_fd_sc_hd__a22o_1 | leakage, mean over states (nW) | 0.29 | 0.02561 | 11.33 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | area (um2) | 40.04 | 10.01 | 4.00 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | slowest arc from a data input (ps) | 838 | 853.8 | 0.98 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | energy of one rise and fall, with the input pins (fJ) | 61.14 | 60.83 | 1.01 |
+| windo_tclkdly_1 | sky130_fd_sc_hd__clkdlybuf4s50_1 | leakage, mean over states (nW) | 0.03748 | 0.0241 | 1.56 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | area (um2) | 61.31 | 11.26 | 5.44 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | slowest arc from a data input (ps) | 235.6 | 611.7 | 0.39 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | energy of one rise and fall, with the input pins (fJ) | 67.88 | 45.83 | 1.48 |
+| windo_tclkmux2_1 | sky130_fd_sc_hd__mux2_1 | leakage, mean over states (nW) | 0.1102 | 0.02372 | 4.64 |
