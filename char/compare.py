@@ -2,6 +2,7 @@ import argparse
 import csv
 import io
 import sys
+import tomllib
 from pathlib import Path
 
 from . import libparse
@@ -209,7 +210,6 @@ def markdown_text(found, run):
 
 
 def read_pairs(path):
-    import tomllib
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import libparse
 from .libparse import LibertyError
+from .logic import Expression, ExpressionError
 
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
@@ -135,11 +136,14 @@ def function_of(cell, pin, group, known):
         raise group.error(f"output {pin} of {cell.name} is three-state, which the model writer does not take")
     if text is None:
         raise group.error(f"output {pin} of {cell.name} has no function")
-    tree = libparse.expression(text.value, group.where(text.line))
-    for name in libparse.names_in(tree):
+    try:
+        function = Expression(text.value)
+    except ExpressionError as error:
+        raise group.error(str(error), text.line) from None
+    for name in function.names:
         if name not in known:
             raise group.error(f"the function of {pin} in {cell.name} names {name}, which is no input or state of the cell", text.line)
-    return tree
+    return function.tree
 
 
 def read_cell(group, scale):
@@ -279,23 +283,27 @@ def compare(first, other, first_path, other_path):
 
 # writing
 
+OPERATORS = {"and": "&", "or": "|", "xor": "^"}
+
+
 def expression_text(tree):
-    """(Verilog text, whether it needs no parentheses)."""
-    if isinstance(tree, int):
-        return ("1'b1" if tree else "1'b0"), True
-    if isinstance(tree, str):
-        return tree, True
-    if tree[0] == "!":
+    """(Verilog text, whether it needs no parentheses) of a tree of char.logic."""
+    kind = tree[0]
+    if kind == "const":
+        return ("1'b1" if tree[1] else "1'b0"), True
+    if kind == "name":
+        return tree[1], True
+    if kind == "not":
         text, atomic = expression_text(tree[1])
         return f"~{text}" if atomic else f"~({text})", True
     operands = []
     for part in tree[1:]:
-        if isinstance(part, tuple) and part[0] == tree[0]:
+        if part[0] == kind:
             operands.append(expression_text(part)[0])
         else:
             text, atomic = expression_text(part)
             operands.append(text if atomic else f"({text})")
-    return f" {tree[0]} ".join(operands), False
+    return f" {OPERATORS[kind]} ".join(operands), False
 
 
 def delay_text(value):
