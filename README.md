@@ -60,7 +60,7 @@ A dynamic cell's output is a state in Liberty (a statetable on CLK, FCLK and the
 | evaluate from a data pin | combinational_rise | the slowest side state that keeps the pin deciding |
 | precharge ripple from a data pin falling | combinational_fall, `when` CLK low, FCLK high and the stack partners high | the slowest state of the other stacks |
 
-signoff's arcs check simulates every entry that one move of one input can make under the cell's legal rule. It can't reach the evaluate arc from CLK, the precharge arcs and the ripple arcs, because they need CLK and FCLK to move together or a state that legal forbids, and it says so in a note. tests/test_char_figures.py simulates one entry of each of these kinds at the middle slew and load in a deck of its own and holds the table to 2%, and does the same for the delays, energy and a leakage state of the kit's and2_1.
+signoff's arcs check simulates every entry that one move of one input can make under the cell's legal rule. It can't reach the evaluate arc from CLK, the precharge arcs and the ripple arcs, because they need CLK and FCLK to move together or a state that legal forbids, and it says so in a note. tests/test_char_figures.py simulates one entry of each of these kinds at the middle slew and load in a deck of its own and holds the table to 2%. It does the same for the delays of the kit's and2_1, and holds its energy and one leakage state to 10%, because no check of signoff sees the kit's cells.
 
 The Verilog model of a dynamic cell is a user-defined primitive written from the statetable. Each path of the specify block takes its delays from the 4th slew and 4th load entry of its tables (the slowest group where a pair has several), and a comment in the block says so. tests/test_char_verilog.py checks that every delay is that entry, and that each model compiles and simulates in Icarus Verilog with no warning.
 
@@ -157,4 +157,4 @@ The views released on 40d580f fail the same test: dand2f CLK, cdlao22 A, C and D
 
 The generator is compiled through ccache, keyed on paths relative to the checkout and blind to the locale, with its cache in build/ccache. signoff copies build/ with the project, so a fault build recompiles only the file its patch touches (the stick, or gen/src/clearance.cpp) and relinks. Each fault run held to one core with `taskset -c 1` took 218 s (swap_ac_cdlao22) and 211 s (router_li1_spacing) on f317c8a, where the copy compiled the generator from scratch, and 65 s and 37 s with the cache.
 
-A run of `.ci/run` on a fresh clone of 0033993, with an empty HOME and held to 2 cores with `taskset -c 0,1`, took 523 s of wall time on 2026-12-21. In it the pin-access test took 167 s for the four cells (OpenROAD time, summed), and signoff's fault runs took 25 s (windo) and 11 s (cases). The run of 40d580f took 472 s.
+A run of `.ci/run` on a fresh clone of c674d8d, with an empty HOME and held to 2 cores with `taskset -c 0,1`, took 1,409 s of wall time on 2026-12-21, of which the characterisation is about 14 minutes. The run of 0033993, before the characteriser, took 523 s.
