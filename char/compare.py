@@ -8,7 +8,6 @@ from pathlib import Path
 from . import libparse
 from .libparse import LibertyError
 
-MIDDLE = 3
 FIGURES = ("area_um2", "data_delay_ps", "clk_delay_ps", "cycle_energy_fj", "leakage_nw")
 WORDS = {
     "area_um2": ("area", "um2"),
@@ -46,12 +45,7 @@ def number(group, name):
 
 def middle(group, kind):
     found = group.all(kind)
-    if not found:
-        return None
-    table = libparse.table(found[0])
-    if len(table.indices) != 2 or any(len(index) <= MIDDLE for index in table.indices):
-        raise CompareError(f"{found[0].where()}: {kind} is not a 7 by 7 table")
-    return table.entry(MIDDLE, MIDDLE)
+    return libparse.middle_entry(found[0]) if found else None
 
 
 def timings(cell):
@@ -128,7 +122,7 @@ def cycle_energy(cell, energy, arc, volts):
 
 
 def figures(cell, library, inputs=None):
-    time = scale(library, "time_unit", {"1ns": 1000.0, "1ps": 1.0})
+    time = 1000.0 * libparse.time_ns(library)
     # energy tables are in pF V2, which is pJ
     energy = 1000.0
     leakage = scale(library, "leakage_power_unit", {"1nw": 1.0, "1pw": 1e-3})

@@ -300,3 +300,35 @@ def check_tables(library):
     for group in groups_below(library):
         if group.attribute("values") is not None and not group.kind.endswith("_template"):
             table(group)
+
+
+# the entry that the models and the comparison take
+
+SLEW = "input_net_transition"
+LOAD = "total_output_net_capacitance"
+SLEW_INDEX = 3
+LOAD_INDEX = 3
+NANOSECONDS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0, "10ns": 10.0, "100ns": 100.0}
+
+
+def middle_entry(table_group):
+    """The entry at the 4th slew and the 4th load of a table over both."""
+    found = table(table_group)
+    variables = [variable.strip('"') for variable in found.variables]
+    if not {SLEW, LOAD} <= set(variables) and not {"input_transition_time", LOAD} <= set(variables):
+        raise table_group.error(f"{table_group.kind} is not indexed by slew and load")
+    at = [LOAD_INDEX if variable == LOAD else SLEW_INDEX for variable in variables]
+    for index, place in zip(found.indices, at):
+        if place >= len(index):
+            raise table_group.error(f"{table_group.kind} has {len(index)} points on an axis, and the entry taken is "
+                                    f"at slew index {SLEW_INDEX + 1}, load index {LOAD_INDEX + 1}")
+    return found.entry(*at)
+
+
+def time_ns(library):
+    unit = library.get("time_unit")
+    if unit is None:
+        raise library.error("the library has no time_unit")
+    if unit not in NANOSECONDS:
+        raise library.error(f"time_unit {unit!r} is not one of {', '.join(NANOSECONDS)}", library.attribute("time_unit").line)
+    return NANOSECONDS[unit]

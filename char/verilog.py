@@ -7,14 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import libparse
-from .libparse import LibertyError
+from .libparse import LOAD_INDEX, SLEW_INDEX, LibertyError
 from .logic import Expression, ExpressionError
 
-SLEW = "input_net_transition"
-LOAD = "total_output_net_capacitance"
-SLEW_INDEX = 3
-LOAD_INDEX = 3
-NANOSECONDS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0, "10ns": 10.0, "100ns": 100.0}
 KIT_POWER_PINS = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 SUPPLY = {"primary_power": "supply1", "nwell": "supply1", "primary_ground": "supply0", "pwell": "supply0"}
 TIMING_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge")
@@ -179,15 +174,7 @@ def read_cell(group, scale):
 # specify paths
 
 def entry(table_group, scale):
-    table = libparse.table(table_group)
-    if SLEW not in table.variables or LOAD not in table.variables:
-        raise table_group.error(f"{table_group.kind} is not indexed by {SLEW} and {LOAD}")
-    at = [SLEW_INDEX if variable == SLEW else LOAD_INDEX if variable == LOAD else None for variable in table.variables]
-    for index, place in zip(table.indices, at):
-        if place is None or place >= len(index):
-            raise table_group.error(f"{table_group.kind} has {len(index)} points on an axis, and the model takes "
-                                    f"the entry at slew index {SLEW_INDEX + 1}, load index {LOAD_INDEX + 1}")
-    value = table.entry(*at) * scale
+    value = libparse.middle_entry(table_group) * scale
     if value <= 0:
         raise table_group.error(f"{table_group.kind} holds {value:g} ns at the model's entry, and a specify delay must be positive")
     return value
@@ -243,18 +230,9 @@ def read_paths(cell, pin, group, inputs, scale):
 
 # library
 
-def time_scale(library):
-    unit = library.get("time_unit")
-    if unit is None:
-        raise library.error("the library has no time_unit")
-    if unit not in NANOSECONDS:
-        raise library.error(f"time_unit {unit!r} is not one of {', '.join(NANOSECONDS)}", library.attribute("time_unit").line)
-    return NANOSECONDS[unit]
-
-
 def read_library(path):
     library = libparse.read(path)
-    scale = time_scale(library)
+    scale = libparse.time_ns(library)
     cells = [read_cell(group, scale) for group in library.all("cell")]
     if not cells:
         raise library.error("the library has no cell")
