@@ -30,7 +30,7 @@ CASES := $(sort $(basename $(notdir $(wildcard tests/cases/*.cpp))))
 CASE_GEN := $(BUILD)/gen/windo-cases
 
 # the kit's cells of the nearest function, characterised beside ours into build/kit only
-KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__a22o_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__clkdlybuf4s50_1 \
+KIT_CELLS := sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__or2_1 sky130_fd_sc_hd__a22o_1 sky130_fd_sc_hd__a21o_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__clkdlybuf4s50_1 \
   sky130_fd_sc_hd__clkbuf_4
 # ngspice runs at once: JOBS, else the count that make -j gives, else every core
 JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell nproc))

@@ -124,11 +124,12 @@ def subckt_nets(text, name):
 
 
 def inner_nodes(text, cell):
-    """Dynamic node of each stack (dyn alone, else dyn1, dyn2, ...) and the feedback node of the same suffix."""
+    """The dynamic nodes (dyn where every stack shares one, else dyn1, dyn2, ... by stack) and the feedback node
+    of the same suffix."""
     nets = subckt_nets(text, cell.name)
     dynamic = sorted(net for net in nets if re.fullmatch(r"dyn\d*", net))
     feedback = sorted(net for net in nets if re.fullmatch(r"fb\d*", net))
-    wanted = ["dyn"] if len(cell.stacks) == 1 else [f"dyn{index + 1}" for index in range(len(cell.stacks))]
+    wanted = ["dyn"] if cell.nodes == 1 else [f"dyn{index + 1}" for index in range(cell.nodes)]
     missing = [net for net in wanted if net not in nets]
     if missing:
         raise BenchError(f"{cell.name}: the netlist has no dynamic node {' '.join(missing)} "
@@ -136,7 +137,7 @@ def inner_nodes(text, cell):
     strangers = [net for net in dynamic if net not in wanted]
     if strangers:
         raise BenchError(f"{cell.name}: the netlist has the dynamic node {strangers[0]}, which belongs to no stack "
-                         f"of {len(cell.stacks)}")
+                         f"of {len(cell.stacks)} on {cell.nodes} node{'s' if cell.nodes > 1 else ''}")
     orphans = [net for net in feedback if "dyn" + net[2:] not in wanted]
     if orphans:
         raise BenchError(f"{cell.name}: the feedback node {orphans[0]} has no dynamic node of its suffix")

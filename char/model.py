@@ -79,6 +79,8 @@ class Cell:
     modes: list = dataclasses.field(default_factory=list)
     moded: list = dataclasses.field(default_factory=list)
     slow: dict = dataclasses.field(default_factory=dict)
+    # dynamic nodes: one per stack where a NAND2 takes them, one shared by every stack where an inverter does
+    nodes: int = 0
 
     @property
     def dynamic(self):
@@ -162,6 +164,13 @@ def make_cell(name, entry, netlist, legal="1"):
     for pin in list(cell.legal.names) + list(cell.slow):
         if pin not in inputs:
             raise CellError(f"{name}: {pin} of the cell table or legal is no input")
+    if cell.dynamic:
+        cell.nodes = entry.get("nodes", len(cell.stacks))
+        if cell.nodes not in (1, len(cell.stacks)) or isinstance(cell.nodes, bool):
+            raise CellError(f"{name}: nodes = {cell.nodes!r}, where the cell table allows 1 (every stack on one "
+                            f"dynamic node) or {len(cell.stacks)} (a node for each stack)")
+    elif "nodes" in entry:
+        raise CellError(f"{name}: nodes is given for a cell without stacks")
     return cell
 
 

@@ -114,6 +114,35 @@ def test_missing_or_stray_nodes_fail(old, new, message):
         cell_states.inner_nodes(text, cell("cdlao22_1", CASES / "windo_cdlao22_1_extracted.spice"))
 
 
+
+SHARED = CASES / "windo_case_dor_1.spice"
+
+
+def shared_cell(nodes=None):
+    entry = {"stacks": [["A"], ["B"]]} if nodes is None else {"stacks": [["A"], ["B"]], "nodes": nodes}
+    return cell_states.make_cell("windo_case_dor_1", entry, SHARED, "CLK | !FCLK | !(A | B)")
+
+
+def test_stacks_on_one_node():
+    assert cell_states.inner_nodes(SHARED.read_text(), shared_cell(1)) == [Node("dyn", "fb", 0)]
+
+
+def test_two_stacks_take_two_nodes_unless_told():
+    with pytest.raises(BenchError, match="no dynamic node dyn1 dyn2"):
+        cell_states.inner_nodes(SHARED.read_text(), shared_cell())
+
+
+@pytest.mark.parametrize("nodes", [0, 3, True, "1"])
+def test_node_count_other_than_one_or_each_stack_fails(nodes):
+    with pytest.raises(cell_states.CellError, match="nodes ="):
+        shared_cell(nodes)
+
+
+def test_shared_node_beside_a_numbered_one_fails():
+    text = SHARED.read_text().replace("XA dyn A s1", "XA dyn1 A s1")
+    with pytest.raises(BenchError, match="dyn1, which belongs to no stack of 2 on 1 node"):
+        cell_states.inner_nodes(text, shared_cell(1))
+
 def test_netlist_without_the_cell_fails():
     with pytest.raises(BenchError, match="no complete .subckt windo_dand2f_1"):
         cell_states.inner_nodes((CASES / "windo_cdlao22_1_extracted.spice").read_text(), cell("dand2f_1"))
