@@ -1,7 +1,7 @@
 import dataclasses
 
-from cell_states import (BenchError, data_pins, evaluating_states, noise_cases, precharge_states, share_pairs,
-                         static_arcs)
+from cell_states import (BenchError, data_pins, evaluating_states, fullest_state, noise_cases, precharge_states,
+                         share_pairs, static_arcs)
 from char.model import LOADS_FF, SLEWS_NS, geometric
 
 SLEW_NS = geometric(SLEWS_NS)[3]
@@ -14,7 +14,7 @@ FINISHED = "bench: finished"
 EDGE_AT = 0.5
 HALF_PERIOD = 3.0
 
-# precharge hold, an evaluation with every input high and then one state
+# precharge hold, an evaluation with the most inputs high and then one state
 HOLD_HIGH = 1.2
 HOLD_PERIOD = 5.0
 STATE_DELAY = 0.1
@@ -115,10 +115,12 @@ def skew_dynamic(cell, vdd):
 
 
 def precharge(cell, vdd):
-    """One instance through every legal low-phase state, each after an evaluation with every input high."""
+    """One instance through every legal low-phase state, each after an evaluation in the legal state with the
+    most inputs high."""
     deck = Deck(f"{cell.name} highest output with CLK low")
     states = precharge_states(cell)
     pins = data_pins(cell)
+    fullest = fullest_state(cell)
     clock, footer, inputs = [], [], {pin: [] for pin in pins}
     for index, (levels, footed) in enumerate(states):
         rise = EDGE_AT + index * HOLD_PERIOD
@@ -128,14 +130,17 @@ def precharge(cell, vdd):
         clock += [(rise, 1), (fall, 0)]
         if footed:
             footer += [(start + FOOTER_DELAY, 1), (end - FOOTER_RELEASE, 0)]
+        # falling inputs move first and rising ones after them, so a dual-rail pair is never high together
         for pin in pins:
-            inputs[pin] += [(start + STATE_DELAY, levels[pin]), (end - INPUTS_RETURN, 1)]
+            rising = levels[pin] > fullest[pin]
+            inputs[pin] += [(start + STATE_DELAY + (RAMP_NS if rising else 0.0), levels[pin]),
+                            (end - INPUTS_RETURN - (RAMP_NS if rising else 0.0), fullest[pin])]
         deck.measure(("evaluated", index), f"find v(hold_x) at={fall:.6f}n")
         deck.measure(("highest", index), f"max v(hold_x) from={start:.6f}n to={end:.6f}n")
     stop = EDGE_AT + len(states) * HOLD_PERIOD
     deck.circuit += [f"vpwr vpwr 0 {vdd:g}", f"vclk hold_clk 0 {pwl(0, clock, vdd)}",
                      f"vfclk hold_fclk 0 {pwl(0, clock + footer, vdd)}"]
-    deck.circuit += [f"v{pin.lower()} hold_{pin.lower()} 0 {pwl(1, inputs[pin], vdd)}" for pin in pins]
+    deck.circuit += [f"v{pin.lower()} hold_{pin.lower()} 0 {pwl(fullest[pin], inputs[pin], vdd)}" for pin in pins]
     nets = {pin: f"hold_{pin.lower()}" for pin in pins}
     nets.update(CLK="hold_clk", FCLK="hold_fclk", X="hold_x")
     deck.circuit += [instance(cell, "hold", nets), f"chold hold_x 0 {LOAD_FF * cell.drive:.6g}f"]

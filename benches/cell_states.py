@@ -68,7 +68,17 @@ def evaluating_states(cell):
 
 
 def idle_states(cell):
-    return [levels for levels in vectors(data_pins(cell)) if not cell.functions["X"](levels)]
+    """Legal data states that leave X low with CLK and FCLK high."""
+    return [levels for levels in vectors(data_pins(cell))
+            if cell.legal(dict(levels, CLK=1, FCLK=1)) and not cell.functions["X"](levels)]
+
+
+def fullest_state(cell):
+    """The evaluating state with the most inputs high, the first in vector order among equals."""
+    states = evaluating_states(cell)
+    if not states:
+        raise BenchError(f"{cell.name}: no legal state evaluates X")
+    return max(states, key=lambda levels: sum(levels.values()))
 
 
 def precharge_states(cell):
@@ -87,7 +97,8 @@ def share_pairs(cell):
     """
     previous = evaluating_states(cell)
     pairs = [(history, before, now) for history in HISTORIES[:2] for before in previous for now in idle_states(cell)]
-    stacked = [levels for levels in vectors(data_pins(cell)) if whole_stack(cell, levels)]
+    stacked = [levels for levels in vectors(data_pins(cell))
+               if whole_stack(cell, levels) and cell.legal(dict(levels, CLK=1, FCLK=0))]
     pairs += [(history, before, now) for history in HISTORIES[2:] for before in previous for now in stacked]
     return pairs
 

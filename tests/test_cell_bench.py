@@ -1,3 +1,4 @@
+import hashlib
 import re
 import sys
 from pathlib import Path
@@ -417,3 +418,114 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="cannot start ngspice"):
         cell_bench.simulate("title\n.end\n", tmp_path / "run")
+
+
+# dual-rail select
+
+DMUX2F = "A0 A1 S SN".split()
+
+
+def test_dmux2f_states():
+    dmux2f = cell("dmux2f_1")
+    evaluating = [levels(bits, DMUX2F) for bits in ("0110", "1001", "1101", "1110")]
+    assert cell_states.evaluating_states(dmux2f) == evaluating
+    idle = cell_states.idle_states(dmux2f)
+    assert len(idle) == 8 and not any(state["S"] and state["SN"] for state in idle)
+    assert cell_states.fullest_state(dmux2f) == levels("1101", DMUX2F)
+    # 40% on S and SN together is a noise case, not a logic state
+    assert cell_states.noise_cases(dmux2f)[-1] == ("all", ("A1", "S", "A0", "SN"))
+
+
+def test_dmux2f_pairs_never_raise_both_selects():
+    pairs = cell_states.share_pairs(cell("dmux2f_1"))
+    assert pairs and all(not (state["S"] and state["SN"]) for _, before, now in pairs for state in (before, now))
+    windows = {tuple(now.values()) for history, _, now in pairs if history.startswith("window")}
+    assert windows == {tuple(levels(bits, DMUX2F).values()) for bits in ("0110", "1001", "1101", "1110")}
+
+
+def waveform(line):
+    """(time in ns, volts) corners of a pwl source line."""
+    numbers = re.search(r"pwl\((.*)\)", line)[1].split()
+    return [(float(time.rstrip("n")), float(value)) for time, value in zip(numbers[::2], numbers[1::2])]
+
+
+def level_at(points, time):
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low if end == start else low + (high - low) * (time - start) / (end - start)
+    return points[-1][1]
+
+
+def both_high(first, second):
+    """Times at which two sources that never go below 0 V are both above it. Between corners both are straight,
+    so each is above 0 V all through the span or nowhere inside it, and the corners and middles are enough."""
+    corners = sorted({time for time, _ in first + second})
+    times = sorted(set(corners) | {(start + end) / 2 for start, end in zip(corners, corners[1:])})
+    return [time for time in times if level_at(first, time) > 0 and level_at(second, time) > 0]
+
+
+def test_dmux2f_precharge_deck_never_raises_both_selects():
+    deck, states = cell_decks.precharge(cell("dmux2f_1"), VDD)
+    sources = {line.split()[0]: waveform(line) for line in deck.circuit if "pwl(" in line}
+    assert both_high(sources["vs"], sources["vsn"]) == []
+    assert not any(state["S"] and state["SN"] for state, _ in states)
+    # each evaluation before a low-phase state is the fullest legal one
+    assert level_at(sources["vs"], 1.0) == 0 and level_at(sources["vsn"], 1.0) == VDD
+
+
+@pytest.mark.parametrize("first, second, overlap", [
+    ([(0, 0), (1, 0), (1.2, 1.8)], [(0, 1.8), (0.8, 1.8), (1.0, 0)], []),
+    ([(0, 0), (1, 0), (1.2, 1.8)], [(0, 1.8), (0.8, 1.8), (1.002, 0)], [1.001]),
+    ([(0, 1.8), (0.8, 1.8), (1.002, 0)], [(0, 0), (1, 0), (1.2, 1.8)], [1.001]),
+])
+def test_overlap_check_catches_an_edge_just_late(first, second, overlap):
+    assert both_high(first, second) == overlap
+
+
+@pytest.mark.parametrize("bench", ["dand2f_1", "cdlao22_1"])
+def test_precharge_deck_unchanged_for_single_rail_cells(bench):
+    deck, _ = cell_decks.precharge(cell(bench), VDD)
+    expected = (CASES / f"{bench}_precharge_deck.txt").read_text().split("\n", 1)[1]
+    assert "\n".join(deck.circuit + deck.control) + "\n" == expected
+
+
+@pytest.mark.parametrize("bench, digest", [
+    ("dand2f_1", "03bcf8dc4c60d4a40853c7d9c7fdcc69af84d7c9e2483a523b751f926d093a0e"),
+    ("cdlao22_1", "f4e048c85305eba61430c35943a0b92754ac6cb157dc75ba5adaa3b75454caf7"),
+])
+def test_share_deck_unchanged_for_single_rail_cells(bench, digest):
+    schematic = cell(bench)
+    nodes = cell_states.inner_nodes((ROOT / "cdl" / f"windo_{bench}.cdl").read_text(), schematic)
+    deck, _ = cell_decks.share(schematic, nodes, VDD)
+    text = "\n".join(deck.circuit + deck.control) + "\n"
+    assert hashlib.sha256(text.encode()).hexdigest() == digest
+
+
+def three_stacks(legal, tmp_path):
+    netlist = tmp_path / "windo_case_dor3_1.spice"
+    netlist.write_text(".subckt windo_case_dor3_1 A B C CLK FCLK VGND VNB VPB VPWR X\n.ends\n")
+    return cell_states.make_cell("windo_case_dor3_1", {"stacks": [["A"], ["B"], ["C"]], "nodes": 1}, netlist, legal)
+
+
+@pytest.mark.parametrize("legal, fullest", [
+    # the fullest state after a lesser one, and before one
+    ("!A", "011"),
+    ("!(A & (B | C))", "011"),
+    # equals: the first in vector order
+    ("!(A & B) & !(A & C) & !(B & C)", "001"),
+    ("1", "111"),
+])
+def test_fullest_state(tmp_path, legal, fullest):
+    assert cell_states.fullest_state(three_stacks(legal, tmp_path)) == levels(fullest, "ABC")
+
+
+def test_no_evaluating_state_fails(tmp_path):
+    with pytest.raises(BenchError, match="no legal state evaluates X"):
+        cell_states.fullest_state(three_stacks("!A & !B & !C", tmp_path))
+
+
+def test_idle_and_window_states_are_legal(tmp_path):
+    one_hot = three_stacks("!(A & B) & !(A & C) & !(B & C)", tmp_path)
+    assert cell_states.idle_states(one_hot) == [levels("000", "ABC")]
+    windows = [now for history, _, now in cell_states.share_pairs(one_hot) if history.startswith("window")]
+    assert {tuple(now.values()) for now in windows} == {(0, 0, 1), (0, 1, 0), (1, 0, 0)}
