@@ -267,3 +267,32 @@ def test_groups_share_a_run_only_when_quiet_alike(first, second, shared):
               model.Group("second", [slot], [], 2, quiet=second, settle=(0.3, 0.03, 0.0))]
     runs = deck.pack(groups, 3)
     assert len(runs) == (1 if shared else 2)
+
+
+# dual-rail select
+
+def dmux2f_cell():
+    table = model.read_cells(ROOT / "char" / "cells.toml")
+    legal = model.legal_rules(ROOT / "signoff" / "windo.toml")["windo_dmux2f_1"]
+    return model.make_cell("windo_dmux2f_1", table["windo_dmux2f_1"], ROOT / "cdl" / "windo_dmux2f_1.cdl", legal)
+
+
+def selects_together(slots, events):
+    return [(slot.state, event) for slot in slots for event in range(events + 1)
+            if slot.waves.get("S", model.Wave(0)).level(event) and slot.waves.get("SN", model.Wave(0)).level(event)]
+
+
+def test_dmux2f_arcs_never_raise_both_selects():
+    cell = dmux2f_cell()
+    groups = model.groups_of(cell)
+    assert [group.name for group in groups] == ["clock", "footer", "A0", "A1", "S", "SN"]
+    for group in groups:
+        assert selects_together(group.slots, group.events) == [], group.name
+    assert selects_together([slot for _, slot in model.leakage_states(cell)], 1) == []
+
+
+@pytest.mark.parametrize("pin", ["S", "SN"])
+def test_selects_together_is_seen_on_either_edge(pin):
+    other = "SN" if pin == "S" else "S"
+    slot = model.Slot({pin: model.Wave(1), other: model.Wave(0, (2,))}, "late")
+    assert selects_together([slot], 2) == [("late", 2)]
