@@ -619,6 +619,17 @@ def function_lines(name, entry, corners, outputs):
     return lines
 
 
+def input_rules(name, entry, data):
+    """The cell's own input rules in words, each naming at least one of its data inputs."""
+    rules = entry.get("rules", [])
+    if not isinstance(rules, list) or not all(isinstance(text, str) and text.strip() for text in rules):
+        fail(f"{name}: rules in the cells file must be a list of sentences")
+    for text in rules:
+        if not any(re.search(rf"\b{re.escape(pin)}\b", text) for pin in data):
+            fail(f"{name}: the rule {text!r} names none of the inputs {', '.join(data)}")
+    return [text.strip() for text in rules]
+
+
 def legal_lines(name, entry, legal):
     stacks = entry["stacks"]
     data = [pin for stack in stacks for pin in stack]
@@ -626,6 +637,7 @@ def legal_lines(name, entry, legal):
         fail(f"{name} is a dynamic cell with no legal rule in the signoff configuration")
     rule = logic.Expression(legal)
     stack_rule = logic.Expression(f"CLK | !FCLK | !({dynamic_function(stacks)})")
+    rules = input_rules(name, entry, data)
     lines = ["## Legal states and input rules", ""]
     if equivalent(rule, stack_rule):
         groups = joined([f"({', '.join(stack)})" for stack in stacks])
@@ -633,8 +645,14 @@ def legal_lines(name, entry, legal):
         lines.append(f"While CLK is low, FCLK must be low or at least one input of {each} must be low. "
                      f"The {'stack is' if len(stacks) == 1 else 'stacks are'} {groups}. "
                      f"Its legal setting in signoff is `{legal}`.")
+    elif not rules:
+        fail(f"{name}: the legal rule `{legal}` is more than the stack rule, so the cells file must give its rules "
+             "in words (rules)")
     else:
         lines.append(f"A state is legal where `{legal}` holds.")
+    if rules:
+        lines.append("")
+        lines += [f"- {text}" for text in rules]
     lines += ["",
               f"| FCLK | {joined(data)} while CLK is low | rule |", "|---|---|---|",
               "| tied to CLK (first stage) | may be high | stable before CLK rises, because a discharged stack can't recover |",

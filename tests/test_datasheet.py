@@ -115,10 +115,53 @@ def test_legal_rule_in_words(project):
     assert row(page, "| held high, or driven by FT1 or FT2 |")[1:] == ["low", "may rise once while CLK is high"]
 
 
+ONE_INPUT = 'rules = ["A must be low while CLK is low, unless FCLK is low."]\n'
+
+
 def test_legal_rule_other_than_the_stacks_is_quoted(project):
     edit(project / "windo.toml", 'legal = "CLK | !FCLK | !(A & B)"', 'legal = "CLK | !FCLK | !A"')
+    edit(project / "cells.toml", 'kit_peer = "sky130_fd_sc_hd__and2_1"\n', 'kit_peer = "sky130_fd_sc_hd__and2_1"\n' + ONE_INPUT)
     page = pages(project)["windo_dand2f_1"]
-    assert "A state is legal where `CLK | !FCLK | !A` holds." in page
+    assert ("A state is legal where `CLK | !FCLK | !A` holds.\n\n"
+            "- A must be low while CLK is low, unless FCLK is low.\n") in page
+
+
+def test_legal_rule_other_than_the_stacks_needs_rules(project):
+    edit(project / "windo.toml", 'legal = "CLK | !FCLK | !(A & B)"', 'legal = "CLK | !FCLK | !A"')
+    fails(project, "must give its rules in words")
+
+
+@pytest.mark.parametrize("rules, words", [
+    ('rules = "A must be low."\n', "must be a list of sentences"),
+    ('rules = ["A must be low.", " "]\n', "must be a list of sentences"),
+    ('rules = [3]\n', "must be a list of sentences"),
+    ('rules = ["S and SN are never high together."]\n', "names none of the inputs A, B"),
+])
+def test_garbled_rules_fail(project, rules, words):
+    edit(project / "cells.toml", 'kit_peer = "sky130_fd_sc_hd__and2_1"\n', 'kit_peer = "sky130_fd_sc_hd__and2_1"\n' + rules)
+    fails(project, words)
+
+
+def test_stack_rule_page_takes_rules_only_when_given(project):
+    plain = pages(project)["windo_dand2f_1"]
+    assert "\n- " not in plain.split("## Legal states and input rules")[1].split("## Timing")[0]
+    edit(project / "cells.toml", 'kit_peer = "sky130_fd_sc_hd__and2_1"\n', 'kit_peer = "sky130_fd_sc_hd__and2_1"\n' + ONE_INPUT)
+    shutil.rmtree(project / "out")
+    ruled = pages(project)["windo_dand2f_1"]
+    assert ruled.replace("\n\n- A must be low while CLK is low, unless FCLK is low.", "") == plain
+
+
+def test_dmux2f_rules_state_both_pairs():
+    entry = datasheet.read_toml(ROOT / "char" / "cells.toml")["windo_dmux2f_1"]
+    config = datasheet.read_toml(ROOT / "signoff" / "windo.toml")
+    legal = next(cell["legal"] for cell in config["cell"] if cell["name"] == "windo_dmux2f_1")
+    text = "\n".join(datasheet.legal_lines("windo_dmux2f_1", entry, legal))
+    assert f"A state is legal where `{legal}` holds." in text
+    rules = [line[2:] for line in text.splitlines() if line.startswith("- ")]
+    assert len(rules) == 2
+    assert "S and SN are a dual-rail pair and are never high together" in rules[0]
+    assert "Both are low while CLK is low, and exactly one of them rises while CLK is high" in rules[0]
+    assert "A0 and A1 are static data" in rules[1] and "stable before CLK rises" in rules[1]
 
 
 def test_dynamic_cell_without_legal_rule_fails(project):
