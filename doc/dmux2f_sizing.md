@@ -144,6 +144,10 @@ Both cells were characterised on signoff's extraction with `python3 -m char --on
 
 The dual rail spares the select inverter of mux2_1, so S and SN load their driver less than half as much as S of mux2_1.
 
+## Liberty checks
+
+`make lib JOBS=2` on 3d669d6 characterised every built cell, and `signoff run signoff/windo.toml -j 2 --only logic,liberty,arcs` on its Liberty and Verilog passed all 55 items of windo_dmux2f_1 at tt and ss (4 logic, 11 liberty, 40 arcs). The arcs items cover the rise arcs from FCLK, A0, A1, S and SN, every pin capacitance and three leakage states at each corner. No item covers the CLK arcs or the ripple arcs, which signoff notes as shown by no allowed input sequence, as it does for windo_dand2f_1 and windo_cdlao22_1.
+
 ## Second simulation
 
 The bench's skew in the slowest state at tt is set beside the characteriser's own CLK arcs at the middle point of the same extraction. The characteriser writes its own decks and takes the evaluate arc in the slowest state and the precharge arc per state.
