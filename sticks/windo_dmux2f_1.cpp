@@ -18,7 +18,8 @@ Stick dmux2f() {
     s.column("keeper").nmos("XFEEDBACKN", "dyn", 0.68).pmos("XKEEPER", "fb", 0.42, 1.0);
     s.column("precharge").pmos("XPRECHARGE", "CLK", 0.97);
 
-    // stacks; the feedback pfet stands over the first footer finger so that FCLK's pin keeps its access points
+    // stacks
+    // The feedback pfet stands over the first footer finger. Over XA1 it left FCLK's pin without an access point.
     s.column("a1").nmos("XA1", "A1", 0.68);
     s.column("s").nmos("XS", "S", 0.68);
     s.column("footer").nmos("XFOOTER", "FCLK", 0.68).pmos("XFEEDBACKP", "dyn", 0.42);
