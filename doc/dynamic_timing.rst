@@ -51,7 +51,7 @@ Cell benches
 signoff's spec check runs ``benches/cell_bench.py`` once for each built cell and corner, on its own extraction of the cell. The bench finds each dynamic node by name, ``dyn`` in a cell of one stack and ``dyn1``, ``dyn2`` for the stacks of a CDL cell in the order of char/cells.toml, and the feedback node of the same suffix (``fb``, ``fb1``) where the cell has one. A missing node stops the bench, because every keeper figure is read on these nets, and they are the nets that the layout labels for a planted fault.
 
 - Every dynamic node is driven from one swept source with CLK high and FCLK low. The output gate's threshold is where X equals the swept level, which ties both inputs of a NAND2, and a feedback inverter's threshold is where its output equals it. Each node is held to the higher of the output gate's threshold and that of its own feedback inverter, and a keeper figure is the least margin over every node and case.
-- The charge-sharing search tries four histories for every pair. The previous vector's inputs fall together as CLK and FCLK start to fall, or once they have fallen. Each of these is tried again with FCLK falling while CLK is still high and a vector with a whole stack high rising after it, which is the end of a test window. The present inputs otherwise rise once CLK has risen. windo_dand2f_1 has 8 pairs and windo_cdlao22_1 has 224.
+- The charge-sharing search tries four histories for every pair. The previous vector's inputs fall together as CLK and FCLK start to fall, or once they have fallen. Each of these is tried again with FCLK falling while CLK is still high and a vector with a whole stack high rising after it, which is the end of a test window. The present inputs otherwise rise once CLK has risen. windo_dand2f_1 has 8 pairs, windo_cdlao22_1 has 224 and windo_dmux2f_1 has 96.
 - Each legal low-phase state of the precharge search is entered 1.1 ns after CLK falls through 50% and left before the next CLK rise, first FCLK low and then the inputs of the evaluation before it. Both moves lie in the measured window. The return counts, because an input that rises with FCLK low shares the dynamic node with discharged stack nodes. It gave the highest X of the first windo_dand2f_1 at tt, 2.6 mV when A rose with B high (``signoff run signoff/windo.toml --only spec`` on dc6831b).
 - The evaluation before each low-phase state is the legal evaluating state with the most inputs high, the first in vector order among equals. For windo_dand2f_1 and windo_cdlao22_1 that is every input high. For windo_dmux2f_1 it is A0, A1 and SN high, because S and SN must never be high together. Falling inputs move first and rising ones start when the falls have ended, so a dual-rail pair never overlaps on the way into or out of a state.
 - Present vectors of the charge-sharing search, and the whole stacks raised after a test window, are taken only from legal states. The noise case on every stack at once still holds S and SN of windo_dmux2f_1 at 40% of VDD together, because it is a noise level and not a logic state.
