@@ -653,9 +653,10 @@ def legal_lines(name, entry, legal):
     if rules:
         lines.append("")
         lines += [f"- {text}" for text in rules]
+    first_stage = "may be high where the rules above allow" if rules else "may be high"
     lines += ["",
               f"| FCLK | {joined(data)} while CLK is low | rule |", "|---|---|---|",
-              "| tied to CLK (first stage) | may be high | stable before CLK rises, because a discharged stack can't recover |",
+              f"| tied to CLK (first stage) | {first_stage} | stable before CLK rises, because a discharged stack can't recover |",
               "| held high, or driven by FT1 or FT2 | low | may rise once while CLK is high |",
               ""]
     return lines

@@ -148,7 +148,9 @@ def test_stack_rule_page_takes_rules_only_when_given(project):
     edit(project / "cells.toml", 'kit_peer = "sky130_fd_sc_hd__and2_1"\n', 'kit_peer = "sky130_fd_sc_hd__and2_1"\n' + ONE_INPUT)
     shutil.rmtree(project / "out")
     ruled = pages(project)["windo_dand2f_1"]
-    assert ruled.replace("\n\n- A must be low while CLK is low, unless FCLK is low.", "") == plain
+    assert ruled.replace("\n\n- A must be low while CLK is low, unless FCLK is low.", "").replace(
+        "| may be high where the rules above allow |", "| may be high |") == plain
+    assert row(ruled, "| tied to CLK (first stage) |")[1] == "may be high where the rules above allow"
 
 
 def test_dmux2f_rules_state_both_pairs():
@@ -162,6 +164,7 @@ def test_dmux2f_rules_state_both_pairs():
     assert "S and SN are a dual-rail pair and are never high together" in rules[0]
     assert "Both are low while CLK is low, and exactly one of them rises while CLK is high" in rules[0]
     assert "A0 and A1 are static data" in rules[1] and "stable before CLK rises" in rules[1]
+    assert "| tied to CLK (first stage) | may be high where the rules above allow |" in text
 
 
 def test_dynamic_cell_without_legal_rule_fails(project):
