@@ -4,8 +4,8 @@ using namespace windo;
 
 namespace {
 
-// The precharge pfet has a column of its own. Over an nfet on another gate, the generator found
-// no room for both poly contacts, and the n strip only carries VGND through it.
+// The precharge pfet has a column of its own. Over the nfet on A the generator found no room
+// for both poly contacts, and the n strip only carries VGND through it.
 Stick dor2f() {
     StickBuilder s("windo_dor2f_1");
     s.inputs({"A", "B", "CLK", "FCLK"});
