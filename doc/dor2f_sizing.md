@@ -25,7 +25,7 @@ The legal states are `CLK | !FCLK | !(A | B)`, as in signoff/windo.toml.
 | XFOOTER | nfet_01v8, foot to VGND, gate FCLK | 0.55 | 0.15 | one finger under both inputs |
 | XOUTP | pfet_01v8_hvt, output inverter | 0.97 | 0.15 | as in windo_dand2f_1 |
 | XOUTN | nfet_01v8, output inverter | 0.50 | 0.15 | narrow enough that precharge is the slower edge at tt |
-| XFEEDBACKP, XFEEDBACKN | feedback inverter dyn to fb | 0.42 / 0.42 | 0.15 | added; it drives the keeper's gate, so that X carries no keeper gate and the keeper slows evaluation by less than 10% |
+| XFEEDBACKP, XFEEDBACKN | feedback inverter dyn to fb | 0.42 / 0.42 | 0.15 | Added. It drives the keeper's gate, so that X carries no keeper gate and the keeper slows evaluation by less than 10%. |
 | XKEEPER | pfet_01v8_hvt, dyn to VPWR, gate fb | 0.42 | 1.0 | as in windo_dand2f_1, a length that runs at tt, ss and ff (Cell sizing, Keeper length) |
 
 Every pfet is hvt. The CDL (cdl/windo_dor2f_1.cdl) carries the written reasons of the two devices that the architecture does not name.
@@ -63,7 +63,7 @@ The keeper margins and the precharge level come from the cell bench (benches/cel
 | `signoff sim ...` | signoff's extraction | the four specification rows |
 | `python3 -m char --only windo_dor2f_1 sky130_fd_sc_hd__or2_1 --jobs 2 --out /tmp/dor2f-lib --kit-out /tmp/dor2f-kit` | signoff's extraction | Liberty of both cells |
 
-The device sizes of every run are those of 95b673e. The decks were committed in a14afd8 and run again on it with the same figures. `make views` and `signoff extract signoff/windo.toml windo_dor2f_1` come before the extracted runs, and `signoff extract signoff/windo.toml sky130_fd_sc_hd__or2_1` writes the kit cell's netlist.
+The device sizes of every run are those of 95b673e. The decks were committed in a14afd8 and run again on b55daf1, whose cell sources differ from 95b673e only in a comment of the stick, with the same figures. `make lib JOBS=2` of b55daf1 gave the same middle-point figures for both cells as the characteriser run of 95b673e. `make views` and `signoff extract signoff/windo.toml windo_dor2f_1` come before the extracted runs, and `signoff extract signoff/windo.toml sky130_fd_sc_hd__or2_1` writes the kit cell's netlist.
 
 ## Rise and fall per evaluating state
 
@@ -78,7 +78,7 @@ Delays are from 50% of CLK to 50% of X in ps, and the skew is the difference as 
 | A = 1, B = 0 | ff | 128.3 | 139.8 | 8.9% | | | |
 | A = B = 1 | ff | 126.7 | 145.8 | 15.1% | | | |
 
-A = 0, B = 1 gives the same delays as A = 1, B = 0 within 0.1 ps. Precharge is slower in A = B = 1 because dyn also charges foot through both inputs until FCLK has fallen.
+A = 0, B = 1 gives the same delays as A = 1, B = 0 within 0.1 ps. Precharge is slower in A = B = 1, where both inputs join dyn to foot while the footer turns off.
 
 ## Keeper slowdown
 
@@ -105,7 +105,7 @@ The rule's figure removes the keeper device alone, and the feedback inverter sta
 
 Both keeper margins are taken to the output inverter's threshold, the higher of the two. The noise margin is set by A and B at 40% of VDD together (dyn at 1.475 V at tt and 1.452 V at ss on the extraction), and one input alone leaves dyn 156 mV (tt) and 72 mV (ss) higher. The highest X with CLK low came with A = B = 0 and FCLK high.
 
-The charge-sharing search runs 24 pairs. With FCLK switching with CLK, the only non-evaluating present vector is A = B = 0, and dyn does not move. Every droop comes from the window histories, in which FCLK falls while CLK is high and then an input rises. The footer has discharged foot during the window (to -81 mV, where its drain couples below ground as it turns off), so the rising input shares dyn with foot, which carries the source diffusions of both input devices and the footer's drain. The worst pair at both corners is a window with the previous inputs falling after CLK, followed by B rising alone (dyn at 1.639 V at tt and 1.450 V at ss). The previous vector moves the result by under 1 mV, because the window empties foot whatever it held. A alone is 6 mV better than B, from the layout. A and B rising together droop 70 mV less than one input, because two gates couple the rising edge into dyn.
+The charge-sharing search runs 24 pairs. With FCLK switching with CLK, the only non-evaluating present vector is A = B = 0, and dyn does not move. Every droop comes from the window histories, in which FCLK falls while CLK is high and then an input rises. The footer has discharged foot during the window (to -81 mV, where its drain couples below ground as it turns off), so the rising input shares dyn with foot, which carries the source diffusions of both input devices and the footer's drain. The worst pair at both corners is a window with the previous inputs falling after CLK, followed by B rising alone (dyn at 1.639 V at tt and 1.450 V at ss). The previous vector moves the result by under 1 mV, because the window empties foot whatever it held. A alone is 6 mV better than B on the extraction, while the schematic gives both the same figure, so the difference comes from the layout. In the schematic the previous inputs falling with CLK are worse by under 0.2 mV. A and B rising together droop 70 mV less than one input. By reading the circuit, two rising gates couple twice the charge into dyn, but this was not run down.
 
 ## Second simulation
 
@@ -179,8 +179,11 @@ The cell bench gave these figures on signoff's extraction with `signoff sim sign
 
 The worst skew is A = B = 1 at tt (183.3 ps against 200.1 ps) and one input alone at ss (288.2 ps against 265.8 ps).
 
+`signoff run signoff/windo.toml --only liberty,logic,arcs` on b55daf1, after `make lib JOBS=2` and `make verilog`, passed every liberty (11), logic (4) and arcs (27) item of the cell.
+
 ## Open
 
 - At ff, outside the row's corners, the schematic gives 15.1% for A = B = 1.
 - The cell is 2.4 times the area of or2_1 and uses 2.3 times its energy per cycle. The speed margin (0.55 to 0.61) could buy a smaller cell, but every size change moves the rise-fall balance, which has about six points of margin.
 - The rule's keeper slowdown leaves the feedback inverter in place. The whole keeping circuit costs 16.8% (tt) and 17.6% (ss) of the CLK arc in the schematic.
+- The leakage figures are taken at ngspice's default gmin. For the state A = B = 0 with CLK high at tt, signoff's arcs check gives 19.9 pW at that gmin and 6.8 pW at 1e-15 S, so gmin carries about two thirds of the figure, as it does for the other cells.
