@@ -16,8 +16,8 @@ XFEEDBACKP1 fb1 dyn1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.113
 XFEEDBACKN1 fb1 dyn1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKEEPER1 dyn1 fb1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.75 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 * node 2, two legs of the C stack
-XPRECHARGE2 dyn2 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XPRECHARGE2_F2 dyn2 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+XPRECHARGE2 dyn2 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
+XPRECHARGE2_F2 dyn2 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
 XC dyn2 C s2a VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
 XFOOTER2 s2a FCLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
 XC_F2 dyn2 C s2b VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
@@ -37,8 +37,8 @@ XNANDP1 X dyn1 pullup VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15 ad=0.216 as=0
 XNANDP1_F2 X dyn1 pullup VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
 XNANDP2 X dyn2 pullup VPB sky130_fd_pr__pfet_01v8_hvt w=0.95 l=0.15 ad=0.2565 as=0.2565 pd=2.44 ps=2.44
 XNANDP2_F2 X dyn2 pullup VPB sky130_fd_pr__pfet_01v8_hvt w=0.95 l=0.15 ad=0.2565 as=0.2565 pd=2.44 ps=2.44
-XNANDN1 X dyn1 nx VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1566 as=0.1566 pd=1.7 ps=1.7
-XNANDN2 nx dyn2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1566 as=0.1566 pd=1.7 ps=1.7
+XNANDN1 X dyn1 nx VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1701 as=0.1701 pd=1.8 ps=1.8
+XNANDN2 nx dyn2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
 XCLOCKP clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XCLOCKN clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
 XCLEAR X clkb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38

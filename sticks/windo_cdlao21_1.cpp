@@ -34,14 +34,14 @@ Stick cdlao21() {
     s.column("clear").nmos("XCLEAR", "clkb", 0.42, 3.5);
     s.column("pullup").pmos("XPULLUP", "VGND", 0.65);
     s.column("nandp1_f2").pmos("XNANDP1_F2", "dyn1", 0.8);
-    s.column("nand1").nmos("XNANDN1", "dyn1", 0.58).pmos("XNANDP1", "dyn1", 0.8);
-    s.column("nand2").nmos("XNANDN2", "dyn2", 0.58).pmos("XNANDP2", "dyn2", 0.95);
+    s.column("nand1").nmos("XNANDN1", "dyn1", 0.63).pmos("XNANDP1", "dyn1", 0.8);
+    s.column("nand2").nmos("XNANDN2", "dyn2", 0.65).pmos("XNANDP2", "dyn2", 0.95);
     s.column("nandp2_f2").pmos("XNANDP2_F2", "dyn2", 0.95);
     s.column("pullup_f2").pmos("XPULLUP_F2", "VGND", 0.65);
 
     // node 2
-    s.column("precharge2_f2").pmos("XPRECHARGE2_F2", "CLK", 0.6);
-    s.column("precharge2").pmos("XPRECHARGE2", "CLK", 0.6);
+    s.column("precharge2_f2").pmos("XPRECHARGE2_F2", "CLK", 0.5);
+    s.column("precharge2").pmos("XPRECHARGE2", "CLK", 0.5);
     s.column("keeper2").pmos("XKEEPER2", "fb2", 0.42, 0.75);
     s.column("feedback2").nmos("XFEEDBACKN2", "dyn2", 0.42).pmos("XFEEDBACKP2", "dyn2", 0.42);
 
