@@ -24,24 +24,24 @@ Stick cdlao21() {
     // node 1
     s.column("feedback1").nmos("XFEEDBACKN1", "dyn1", 0.42).pmos("XFEEDBACKP1", "dyn1", 0.42);
     s.column("keeper1").pmos("XKEEPER1", "fb1", 0.42, 0.75);
-    s.column("precharge1").pmos("XPRECHARGE1", "CLK", 0.6);
-    s.column("precharge1_f2").pmos("XPRECHARGE1_F2", "CLK", 0.6);
+    s.column("precharge1").pmos("XPRECHARGE1", "CLK", 0.62);
+    s.column("precharge1_f2").pmos("XPRECHARGE1_F2", "CLK", 0.62);
 
     // output stage
     s.column("clock").nmos("XCLOCKN", "CLK", 0.65).pmos("XCLOCKP", "CLK", 1.0);
     // XCLEAR is long so that, while CLK is low and a held-on stack fights its precharge device,
     // it can't pull X below 0.9 VDD against the pull-up.
-    s.column("clear").nmos("XCLEAR", "clkb", 0.42, 3.5);
-    s.column("pullup").pmos("XPULLUP", "VGND", 0.65);
+    s.column("clear").nmos("XCLEAR", "clkb", 0.42, 5.0);
+    s.column("pullup").pmos("XPULLUP", "VGND", 0.8);
     s.column("nandp1_f2").pmos("XNANDP1_F2", "dyn1", 0.8);
     s.column("nand1").nmos("XNANDN1", "dyn1", 0.63).pmos("XNANDP1", "dyn1", 0.8);
     s.column("nand2").nmos("XNANDN2", "dyn2", 0.65).pmos("XNANDP2", "dyn2", 0.95);
     s.column("nandp2_f2").pmos("XNANDP2_F2", "dyn2", 0.95);
-    s.column("pullup_f2").pmos("XPULLUP_F2", "VGND", 0.65);
+    s.column("pullup_f2").pmos("XPULLUP_F2", "VGND", 0.8);
 
     // node 2
-    s.column("precharge2_f2").pmos("XPRECHARGE2_F2", "CLK", 0.5);
-    s.column("precharge2").pmos("XPRECHARGE2", "CLK", 0.5);
+    s.column("precharge2_f2").pmos("XPRECHARGE2_F2", "CLK", 0.55);
+    s.column("precharge2").pmos("XPRECHARGE2", "CLK", 0.55);
     s.column("keeper2").pmos("XKEEPER2", "fb2", 0.42, 0.75);
     s.column("feedback2").nmos("XFEEDBACKN2", "dyn2", 0.42).pmos("XFEEDBACKP2", "dyn2", 0.42);
 
