@@ -4,8 +4,8 @@
 .SUBCKT windo_cdlao21_1 A B C CLK FCLK VGND VNB VPB VPWR X
 *.PININFO A:I B:I C:I CLK:I FCLK:I VGND:I VNB:I VPB:I VPWR:I X:O
 * node 1, two legs of the A B stack
-XPRECHARGE1 dyn1 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.62 l=0.15 ad=0.1674 as=0.1674 pd=1.78 ps=1.78
-XPRECHARGE1_F2 dyn1 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.62 l=0.15 ad=0.1674 as=0.1674 pd=1.78 ps=1.78
+XPRECHARGE1 dyn1 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1701 as=0.1701 pd=1.8 ps=1.8
+XPRECHARGE1_F2 dyn1 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1701 as=0.1701 pd=1.8 ps=1.8
 XA dyn1 A s1a VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
 XB s1a B s1b VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
 XFOOTER1 s1b FCLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84

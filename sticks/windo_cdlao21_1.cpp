@@ -24,8 +24,8 @@ Stick cdlao21() {
     // node 1
     s.column("feedback1").nmos("XFEEDBACKN1", "dyn1", 0.42).pmos("XFEEDBACKP1", "dyn1", 0.42);
     s.column("keeper1").pmos("XKEEPER1", "fb1", 0.42, 0.75);
-    s.column("precharge1").pmos("XPRECHARGE1", "CLK", 0.62);
-    s.column("precharge1_f2").pmos("XPRECHARGE1_F2", "CLK", 0.62);
+    s.column("precharge1").pmos("XPRECHARGE1", "CLK", 0.63);
+    s.column("precharge1_f2").pmos("XPRECHARGE1_F2", "CLK", 0.63);
 
     // output stage
     s.column("clock").nmos("XCLOCKN", "CLK", 0.65).pmos("XCLOCKP", "CLK", 1.0);
