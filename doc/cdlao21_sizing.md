@@ -23,7 +23,7 @@ The cell is legal when `CLK | !FCLK | !((A & B) | C)` holds.
 |---|---|---|---|---|
 | XA, XB, XFOOTER1 and XA_F2, XB_F2, XFOOTER1_F2 | nfet_01v8 legs dyn1, s1a, s1b, VGND and dyn1, s1c, s1d, VGND, gates A, B, FCLK | 0.65 each | 0.15 | as in windo_cdlao22_1, two legs at the widest leg the generator routes in this row |
 | XC, XFOOTER2 and XC_F2, XFOOTER2_F2 | nfet_01v8 legs dyn2, s2a, VGND and dyn2, s2b, VGND, gates C, FCLK | 0.65 each | 0.15 | One leg made C the slowest data input, a fifth slower than with two legs in the first sweep. With two legs C stays 11% faster than B after extraction. |
-| XPRECHARGE1, XPRECHARGE1_F2 | pfet_01v8_hvt, dyn1 to VPWR, gate CLK | 0.62 each | 0.15 | The pair sets the balance between the all-high state at tt and A = B = 1 at ss after extraction (What was tried). A 0.7 um pair left X at 0.90 VDD in the fight with a held-on stack at ss with XCLEAR at 3.5 um. |
+| XPRECHARGE1, XPRECHARGE1_F2 | pfet_01v8_hvt, dyn1 to VPWR, gate CLK | 0.63 each | 0.15 | The pair sets the balance between the all-high state at tt and A = B = 1 at ss after extraction (What was tried). A 0.7 um pair left X at 0.90 VDD in the fight with a held-on stack at ss with XCLEAR at 3.5 um. |
 | XPRECHARGE2, XPRECHARGE2_F2 | pfet_01v8_hvt, dyn2 to VPWR, gate CLK | 0.55 each | 0.15 | Narrower than the dyn1 pair, so that the states with C high, whose evaluation is the slower edge, do not precharge much sooner than A = B = 1. |
 | XFEEDBACKP1, XFEEDBACKN1, XFEEDBACKP2, XFEEDBACKN2 | inverters dyn1 to fb1 and dyn2 to fb2 | 0.42 / 0.42 | 0.15 | smallest devices, they load the dynamic node only |
 | XKEEPER1, XKEEPER2 | pfet_01v8_hvt, dyn1 or dyn2 to VPWR, gates fb1 and fb2 | 0.42 | 0.75 | as in windo_cdlao22_1 |
@@ -49,7 +49,7 @@ The stick (sticks/windo_cdlao21_1.cpp) follows windo_cdlao22_1. The A B stack is
 | Nets that take met1 (generator log) | A, CLK, X, dyn1, dyn2, fb1, fb2, pullup, clkb |
 | Least access points per pin | A 4, B 10, C 4, CLK 24, FCLK 26, X 10 (`python3 tests/pin_access.py build/lef/windo_cdlao21_1.lef`, PASS) |
 
-`signoff run signoff/windo.toml --only drawn` on 3140ffc passes every item of windo_cdlao21_1: drc, lvs (31 devices and 10 ports, port order as the LEF), pex (31.47 fF of wiring), lef, original and the abutment rows. The other cells' items that failed are all listed in signoff/pending.
+`signoff run signoff/windo.toml --only drawn` on f22e28e passes every item of windo_cdlao21_1: drc, lvs (31 devices and 10 ports, port order as the LEF), pex (31.47 fF of wiring), lef, original and the abutment rows. The other cells' items that failed are all listed in signoff/pending.
 
 ## Runs
 
@@ -59,7 +59,7 @@ The delay decks are written by `python3 benches/cdlao21_decks.py`, a schematic f
 |---|---|
 | benches/sizing/cdlao21_delay.cir, cdlao21_delay_extracted.cir | evaluate and precharge delay and keeper slowdown per evaluating state, FCLK after CLK, data arcs, a21o_1's arcs, a long fight with and without XCLEAR |
 
-Every figure below comes from 3140ffc unless a table names another commit. The commands were run from the project root.
+Every figure below comes from f22e28e unless a table names another commit. The commands were run from the project root.
 
     make views build/extracted/windo_cdlao21_1.spice build/extracted/sky130_fd_sc_hd__a21o_1.spice
     python3 benches/cdlao21_decks.py strip cdl/windo_cdlao21_1.cdl build/benches/schematic
@@ -67,10 +67,10 @@ Every figure below comes from 3140ffc unless a table names another commit. The c
     python3 benches/corners.py benches/sizing/cdlao21_delay.cir <tt|ss|ff>
     python3 benches/corners.py benches/sizing/cdlao21_delay_extracted.cir <tt|ss>
     signoff sim signoff/windo.toml cdlao21_1 --corner <tt|ss>
-    python3 -m char --only windo_cdlao21_1 sky130_fd_sc_hd__a21o_1 --jobs 2 --out /tmp/cdlao21-lib2 --kit-out /tmp/cdlao21-kit2
-    python3 -m char.compare --cells <the two cells' entries of char/cells.toml> --lib /tmp/cdlao21-lib2/windo__tt_025C_1v80.lib \
-      --lib /tmp/cdlao21-lib2/windo__ss_100C_1v60.lib --kit /tmp/cdlao21-kit2/kit__tt_025C_1v80.lib \
-      --kit /tmp/cdlao21-kit2/kit__ss_100C_1v60.lib --run <run> --csv /tmp/cdlao21-compare2.csv --markdown /tmp/cdlao21-compare2.md
+    python3 -m char --only windo_cdlao21_1 sky130_fd_sc_hd__a21o_1 --jobs 2 --out /tmp/cdlao21-lib3 --kit-out /tmp/cdlao21-kit3
+    python3 -m char.compare --cells <the two cells' entries of char/cells.toml> --lib /tmp/cdlao21-lib3/windo__tt_025C_1v80.lib \
+      --lib /tmp/cdlao21-lib3/windo__ss_100C_1v60.lib --kit /tmp/cdlao21-kit3/kit__tt_025C_1v80.lib \
+      --kit /tmp/cdlao21-kit3/kit__ss_100C_1v60.lib --run <run> --csv /tmp/cdlao21-compare3.csv --markdown /tmp/cdlao21-compare3.md
 
 The keeper and precharge figures of the schematic come from the cell bench itself, run on the netlist with a copy of the corner header that signoff wrote for the ss run (its model corner, temperature and vdd changed for tt).
 
@@ -86,11 +86,11 @@ Each cell gives evaluate / precharge delay in ps and the skew, the difference as
 | State ABC | extracted tt | extracted ss | schematic tt | schematic ss | schematic ff |
 |---|---|---|---|---|---|
 | 001, 011, 101 | 312.3 / 290.5, 7.5% | 469.8 / 434.2, 8.2% | 258.8 / 232.9, 11.1% | 387.1 / 343.6, 12.7% | 191.1 / 170.0, 12.4% |
-| 110 | 330.6 / 300.4, 10.0% | 503.6 / 446.2, 12.9% | 268.4 / 236.5, 13.5% | 404.5 / 346.7, 16.7% | 193.7 / 174.5, 11.0% |
-| 111 | 274.0 / 314.3, 14.7% | 411.8 / 467.3, 13.5% | 225.8 / 248.3, 9.9% | 337.2 / 365.0, 8.2% | 164.9 / 182.6, 10.7% |
-| Largest | 14.7% (111) | 13.5% (111) | 13.5% (110) | 16.7% (110) | 12.4% (001) |
+| 110 | 330.6 / 298.3, 10.8% | 503.7 / 442.5, 13.8% | 268.4 / 235.0, 14.2% | 404.6 / 344.1, 17.6% | 193.8 / 173.7, 11.6% |
+| 111 | 274.1 / 312.7, 14.1% | 411.8 / 464.5, 12.8% | 225.9 / 247.2, 9.4% | 337.3 / 363.3, 7.7% | 165.0 / 182.0, 10.3% |
+| Largest | 14.1% (111) | 13.8% (110) | 14.2% (110) | 17.6% (110) | 12.4% (001) |
 
-The row is met after extraction with 0.3 points to spare at tt and 1.5 at ss in this deck, and with 0.9 and 1.7 in the cell bench (Keeper margins and precharge). All three inputs high is the fastest evaluation and the slowest precharge, and it sets tt. Evaluation slows more from tt to ss (1.52 times for A = B = 1) than precharge does (1.49 times). The schematic exceeds 15% at ss for A = B = 1. Extraction slows the precharge of A = B = 1 by 29% and its evaluation by 24% at ss, and the row is taken on the extraction.
+The row is met after extraction with 0.9 points to spare at tt and 1.2 at ss in this deck, and with 1.5 and 0.8 in the cell bench (Keeper margins and precharge). All three inputs high is the fastest evaluation and the slowest precharge, and it sets tt. A = B = 1 alone sets ss, because evaluation slows more from tt to ss (1.52 times) than precharge does (1.48 times). The schematic exceeds 15% at ss for A = B = 1. Extraction slows the precharge of A = B = 1 by 29% and its evaluation by 24% at ss, and the row is taken on the extraction.
 
 ## Keeper slowdown
 
@@ -113,43 +113,43 @@ The cell bench takes every margin from the lower dynamic node to the higher of t
 | NAND2 threshold, inputs tied (mV) | 888 | 819 | 888 | 819 |
 | Feedback inverter threshold (mV) | 783 | 719 | 783 | 719 |
 | keeper_noise, lowest margin (mV) | 652 | 671 | 652 | 671 |
-| keeper_share, lowest margin (mV) | 784 | 649 | 605 | 452 |
+| keeper_share, lowest margin (mV) | 784 | 650 | 605 | 453 |
 | precharge, highest X with CLK low (% of VDD) | 0.60 | 0.95 | 0.13 | 0.17 |
-| skew (%) | 14.1 | 13.3 | 14.0 | 17.1 |
+| skew (%) | 13.5 | 14.2 | 14.7 | 17.9 |
 
-The lowest noise margin is on dyn2 with C at 40% of VDD, where dyn2 fell to 1.540 V at tt and 1.490 V at ss, against 1.747 V and 1.573 V for dyn1 with A and B. The C stack has one data device over its footer, so the noise level drives more current through it than through the A B stack. The worst charge sharing is on dyn1, with A = 0, B = 1, C = 1 evaluated and then A and B rising after the footer has fallen at the end of a test window. The highest X with CLK low came with FCLK high and a single input high (B at tt, A at ss). The bench's skew is 0.6 points below the delay deck at tt and 0.2 below at ss after extraction. The two are separate decks, and the cause of the difference was not run down.
+The lowest noise margin is on dyn2 with C at 40% of VDD, where dyn2 fell to 1.540 V at tt and 1.490 V at ss, against 1.747 V and 1.573 V for dyn1 with A and B. The C stack has one data device over its footer, so the noise level drives more current through it than through the A B stack. The worst charge sharing is on dyn1, with A = 0, B = 1, C = 1 evaluated and then A and B rising after the footer has fallen at the end of a test window. The highest X with CLK low came with FCLK high and a single input high (B at tt, A at ss). The bench's skew is 0.6 points below the delay deck at tt and 0.4 above it at ss after extraction. The two are separate decks, and the cause of the difference was not run down.
 
 ## FCLK after CLK
 
-The delay deck also lets FCLK rise 50, 100 and 150 ps after CLK, and X is set beside the later of the characteriser's CLK arc and FCLK's arrival plus its FCLK arc (331.8 and 239.9 ps at tt, 505.7 and 378.1 ps at ss). The table gives X from CLK at 50%, in ps, for the slowest state (A = B = 1) after extraction.
+The delay deck also lets FCLK rise 50, 100 and 150 ps after CLK, and X is set beside the later of the characteriser's CLK arc and FCLK's arrival plus its FCLK arc (331.8 and 240.0 ps at tt, 505.7 and 378.3 ps at ss). The table gives X from CLK at 50%, in ps, for the slowest state (A = B = 1) after extraction.
 
 | FCLK lag | tt | later arc, tt | ss | later arc, ss |
 |---|---|---|---|---|
-| 0 ps | 330.6 | 331.8 | 503.6 | 505.7 |
+| 0 ps | 330.6 | 331.8 | 503.7 | 505.7 |
 | 50 ps | 343.5 | 331.8 | 516.6 | 505.7 |
-| 100 ps | 360.7 | 339.9 | 531.7 | 505.7 |
-| 150 ps | 394.5 | 389.9 | 555.2 | 528.1 |
+| 100 ps | 360.8 | 340.0 | 531.8 | 505.7 |
+| 150 ps | 394.5 | 390.0 | 555.3 | 528.3 |
 
 The output stage is that of windo_cdlao22_1, and it shows the same lag (Design review findings, F1). XCLEAR lets go of X only after clkb falls, so X rises up to 21 ps (tt) and 27 ps (ss) later than the later of the two Liberty arcs at these lags. The lags were sampled every 50 ps only, so the largest excess can lie between them. The block must bound the lag of each clocked footer at this cell too, or carry the excess in its SDC.
 
 ## Against sky130_fd_sc_hd__a21o_1
 
-Both cells were characterised in one run on signoff's extraction of 3140ffc, and `python3 -m char.compare` set them side by side at the middle slew and load.
+Both cells were characterised in one run on signoff's extraction of f22e28e, and `python3 -m char.compare` set them side by side at the middle slew and load.
 
 | Figure | tt windo / a21o_1 | ratio | ss windo / a21o_1 | ratio |
 |---|---|---|---|---|
-| Slowest evaluate arc from a data input (ps) | 240.7 / 225.5 | 1.07 | 372.6 / 321.1 | 1.16 |
+| Slowest evaluate arc from a data input (ps) | 240.8 / 225.5 | 1.07 | 372.7 / 321.1 | 1.16 |
 | Evaluate arc from CLK (ps) | 331.8 / 225.5 | 1.47 | 505.7 / 321.1 | 1.57 |
-| Energy of one rise and fall with the input pins (fJ) | 243.8 / 36.57 | 6.67 | 193.3 / 29.39 | 6.58 |
-| Leakage, mean over states (nW) | 1.374 / 0.0119 | 116 | 1.587 / 0.0193 | 82 |
+| Energy of one rise and fall with the input pins (fJ) | 244.0 / 36.57 | 6.67 | 193.4 / 29.39 | 6.58 |
+| Leakage, mean over states (nW) | 1.372 / 0.0119 | 116 | 1.585 / 0.0193 | 82 |
 | Area (um2) | 66.31 / 7.507 | 8.83 | 66.31 / 7.507 | 8.83 |
 
-The speed target is not met. The data arcs are 234.8 (A), 240.7 (B) and 212.8 ps (C) at tt and 357.8, 372.6 and 317.7 ps at ss. a21o_1's slowest arc is A2 falling. The extracted delay deck agrees with the characteriser (239.7 ps against a21o_1's 227.1 ps at tt, 1.055, and 371.2 ps against 323.3 ps at ss, 1.148). The schematic deck gives 0.964 at tt, 1.068 at ss and 0.843 at ff. The CLK arc, which a first stage sees, is 47% and 57% slower than a21o_1. a21o_1 is a faster peer than a22o_1 (225.5 ps against 272.8 ps at tt), while the Windo data arc is about as slow as in windo_cdlao22_1 (252.5 ps at tt), because the output stage sets most of it. In the scratch copy at ss, on the sizes of windo_cdlao22_1, dyn1 reached 50% 118 ps after B rose, and X took 218 ps more through the pull-up pfet in series with the NAND2 pfet (132 ps without XPULLUP).
+The speed target is not met. The data arcs are 234.9 (A), 240.8 (B) and 212.8 ps (C) at tt and 357.9, 372.7 and 317.7 ps at ss. a21o_1's slowest arc is A2 falling. The extracted delay deck agrees with the characteriser (239.8 ps against a21o_1's 227.1 ps at tt, 1.056, and 371.3 ps against 323.3 ps at ss, 1.148). The schematic deck gives 0.965 at tt, 1.069 at ss and 0.843 at ff. The CLK arc, which a first stage sees, is 47% and 57% slower than a21o_1. a21o_1 is a faster peer than a22o_1 (225.5 ps against 272.8 ps at tt), while the Windo data arc is about as slow as in windo_cdlao22_1 (252.5 ps at tt), because the output stage sets most of it. In the scratch copy at ss, on the sizes of windo_cdlao22_1, dyn1 reached 50% 118 ps after B rose, and X took 218 ps more through the pull-up pfet in series with the NAND2 pfet (132 ps without XPULLUP).
 
 | Input capacitance (fF) | A | B | C | CLK | FCLK |
 |---|---|---|---|---|---|
-| windo_cdlao21_1, tt | 2.65 | 3.12 | 2.63 | 7.57 | 8.00 |
-| windo_cdlao21_1, ss | 2.59 | 3.06 | 2.57 | 7.45 | 7.86 |
+| windo_cdlao21_1, tt | 2.65 | 3.12 | 2.63 | 7.58 | 8.00 |
+| windo_cdlao21_1, ss | 2.59 | 3.06 | 2.57 | 7.47 | 7.86 |
 | a21o_1, tt (A1, A2, B1) | 2.59 | 2.35 | 2.59 | | |
 | a21o_1, ss (A1, A2, B1) | 2.54 | 2.30 | 2.54 | | |
 
@@ -157,7 +157,7 @@ The data pins load their drivers 1.0 to 1.3 times as much as a21o_1's pins do.
 
 ## Second simulation of the skew
 
-The cell bench and the characteriser simulate the same extraction in separate decks. At the middle slew and load, the characteriser's precharge arc with A, B and C high is 314.1 ps at tt, against 314.2 ps in the bench, and its CLK evaluate arc (the slowest state, A = B = 1) is 331.8 ps, against 331.5 ps for A = B = 1 in the bench. At ss its CLK arc (505.7 ps) and its precharge arc for A = B = 1 (445.7 ps) give a skew of 13.5%, against 13.3% from the bench (505.3 and 446.0 ps). The characteriser does not table the evaluate delay of the all-high state, so the tt skew of 14.1% was checked through its precharge half only.
+The cell bench and the characteriser simulate the same extraction in separate decks. At the middle slew and load, the characteriser's precharge arc with A, B and C high is 312.5 ps at tt, against 312.6 ps in the bench, and its CLK evaluate arc (the slowest state, A = B = 1) is 331.8 ps, against 331.6 ps for A = B = 1 in the bench. At ss its CLK arc (505.7 ps) and its precharge arc for A = B = 1 (442.0 ps) give a skew of 14.4%, against 14.2% from the bench (505.3 and 442.3 ps). The characteriser does not table the evaluate delay of the all-high state, so the tt skew of 13.5% was checked through its precharge half only.
 
 ## What was tried
 
@@ -182,14 +182,15 @@ The first sizes were those of windo_cdlao22_1 with the C stack in one or two leg
 | XNANDN1 at 0.63 um (extracted, c499ce7) | 13.2% at tt, 14.2% at ss, data arc 1.13 and 1.23 of a21o_1 in the characteriser. The cell bench gave 12.6% and 14.6%. |
 | XPULLUP 2 x 0.8 um and XCLEAR at 5.0 um on c499ce7 (extracted) | 17.2% at tt, 16.5% at ss, both all three high, data arc 1.055 and 1.147 |
 | The same with precharge pairs of 0.65 and 0.55 um (extracted) | 13.0% at tt, 15.7% at ss (110) |
-| The same with precharge pairs of 0.62 and 0.55 um (extracted, the cell) | 14.7% at tt, 13.5% at ss |
+| The same with precharge pairs of 0.62 and 0.55 um (extracted, 3140ffc) | 14.7% at tt, 13.5% at ss. The cell bench gave 14.1% and 13.3%. |
+| The same with precharge pairs of 0.63 and 0.55 um (extracted, the cell) | 14.1% at tt, 13.8% at ss. The cell bench gave 13.5% and 14.2%. |
 
 Every netlist point that held the row at both corners was at least 6% slower than a21o_1 at ss before extraction, and extraction raised the ratio of c499ce7 by 0.09 at ss and 0.10 at tt. Extraction also moved the skew by 2 to 5 points in either direction, so the last steps were made on the extraction. The rise-fall row and the speed target therefore conflict in this output stage. The series pull-up that holds the all-high state within the row also sets most of the data arc, and it slows more from tt to ss than a21o_1's gates do.
 
 ## Open
 
 - The speed target is missed by 7% at tt and 16% at ss on the data arcs.
-- The rise-fall row has 0.3 points of margin at tt and 1.5 at ss on the delay deck (0.9 and 1.7 on the cell bench). A change of layout that adds wiring to dyn1, dyn2 or X must be checked again with the extracted deck and the cell bench.
+- The rise-fall row has 0.9 points of margin at tt and 1.2 at ss on the delay deck (1.5 and 0.8 on the cell bench). A change of layout that adds wiring to dyn1, dyn2 or X must be checked again with the extracted deck and the cell bench.
 - X rises up to 21 ps (tt) and 27 ps (ss) late when FCLK follows CLK by 50 to 150 ps, as in windo_cdlao22_1.
 - The leakage, 1.4 nW at tt, is 2.6 times that of windo_cdlao22_1. Its cause was not run down.
-- The schematic exceeds the rise-fall row at ss (16.7% in the delay deck, 17.1% in the cell bench), so a change that removes wiring from the cell must be checked again as well.
+- The schematic exceeds the rise-fall row at ss (17.6% in the delay deck, 17.9% in the cell bench), so a change that removes wiring from the cell must be checked again as well.
