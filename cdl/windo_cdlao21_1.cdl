@@ -28,7 +28,7 @@ XKEEPER2 dyn2 fb2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.75 ad=0.1134 a
 * output stage: a NAND2 under an always-on common pull-up, and an nfet on the inverted clock from X to VGND
 * reason XPULLUP: always on, with XPULLUP_F2, under both NAND2 pull-ups, so that with A, B and C high X rises only 12 to 17% sooner than with one stack, which holds the rise-fall row
 * reason XPULLUP_F2: second finger of XPULLUP
-* reason XCLEAR: pulls X low while CLK is low beside the NAND2 pull-down; its 5 um channel slows precharge from tt to ss as evaluation slows, and keeps X above 0.9 VDD while a stack held on by FCLK fights the precharge devices; it lets go of X only after clkb falls, so with FCLK 50 to 150 ps after CLK, X rises later than the later of the CLK and FCLK arcs
+* reason XCLEAR: pulls X low while CLK is low beside the NAND2 pull-down; its 5 um channel slows precharge from tt to ss as evaluation slows, and keeps X above 0.9 VDD while a stack held on by FCLK fights the precharge devices; it lets go of X only after clkb falls, so with FCLK 50 to 150 ps after CLK, X rises up to 21 ps (tt) and 27 ps (ss) later than the later of the CLK and FCLK arcs
 * reason XCLOCKP: inverter on CLK that drives the gate of XCLEAR (clkb)
 * reason XCLOCKN: inverter on CLK that drives the gate of XCLEAR (clkb)
 XPULLUP pullup VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14

@@ -117,7 +117,7 @@ The cell bench takes every margin from the lower dynamic node to the higher of t
 | precharge, highest X with CLK low (% of VDD) | 0.60 | 0.95 | 0.13 | 0.17 |
 | skew (%) | 13.5 | 14.2 | 14.7 | 17.9 |
 
-The lowest noise margin is on dyn2 with C at 40% of VDD, where dyn2 fell to 1.540 V at tt and 1.490 V at ss, against 1.747 V and 1.573 V for dyn1 with A and B. The C stack has one data device over its footer, so the noise level drives more current through it than through the A B stack. The worst charge sharing is on dyn1, with A = 0, B = 1, C = 1 evaluated and then A and B rising after the footer has fallen at the end of a test window. The highest X with CLK low came with FCLK high and a single input high (B at tt, A at ss). The bench's skew is 0.6 points below the delay deck at tt and 0.4 above it at ss after extraction. The two are separate decks, and the cause of the difference was not run down.
+The lowest noise margin is on dyn2 with C at 40% of VDD, where dyn2 fell to 1.540 V at tt and 1.490 V at ss, against 1.747 V and 1.573 V for dyn1 with A and B. The C stack has a single data device over its footer, against two in the A B stack. The worst charge sharing is on dyn1, with A = 0, B = 1, C = 1 evaluated and then A and B rising after the footer has fallen at the end of a test window. The highest X with CLK low came with FCLK high and a single input high (B at tt, A at ss). The bench's skew is 0.6 points below the delay deck at tt and 0.4 above it at ss after extraction. The two are separate decks, and the cause of the difference was not run down.
 
 ## FCLK after CLK
 
