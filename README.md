@@ -9,13 +9,13 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 | cell | function during evaluation | width (um) | state | datasheet |
 |---|---|---|---|---|
 | windo_dand2f_1 | X = A & B | 5.52 | layout, DRC, LVS, LEF, Liberty, Verilog | [windo_dand2f_1](doc/datasheets/windo_dand2f_1.md) |
+| windo_dor2f_1 | X = A \| B | 5.52 | layout, DRC, LVS, LEF, Liberty, Verilog | [windo_dor2f_1](doc/datasheets/windo_dor2f_1.md) |
 | windo_cdlao22_1 | X = (A & B) \| (C & D) | 23.92 | layout, DRC, LVS, LEF, Liberty, Verilog | [windo_cdlao22_1](doc/datasheets/windo_cdlao22_1.md) |
+| windo_cdlao21_1 | X = (A & B) \| C | 24.38 | layout, DRC, LVS, LEF, Liberty, Verilog | [windo_cdlao21_1](doc/datasheets/windo_cdlao21_1.md) |
+| windo_dmux2f_1 | X = S ? A1 : A0, S and SN dual rail | 6.44 | layout, DRC, LVS, LEF, Liberty, Verilog | [windo_dmux2f_1](doc/datasheets/windo_dmux2f_1.md) |
 | windo_tclkdly_1 | Y1, Y2 = !A after tap delays 1 and 2 | 14.72 | layout, DRC, LVS, LEF, Liberty, Verilog | [windo_tclkdly_1](doc/datasheets/windo_tclkdly_1.md) |
 | windo_tclkmux2_1 | footer clock selection (Table 1 of the reference paper) | 22.54 | layout, DRC, LVS, LEF, Liberty, Verilog | [windo_tclkmux2_1](doc/datasheets/windo_tclkmux2_1.md) |
-| windo_dor2f_1 | X = A \| B | | not built | |
 | windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | | not built | |
-| windo_cdlao21_1 | X = (A & B) \| C | | not built | |
-| windo_dmux2f_1 | X = S ? A1 : A0, S and SN dual rail | | not built | |
 | windo_clkbuf_4 | clock buffer | | not built | |
 
 Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. doc/dynamic_timing.rst gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
@@ -35,12 +35,15 @@ The kit's cells of the same row use li1 alone inside the cell, so a block router
 
 | cell | met1 besides the rails (um2) | met2 (um2) | nets on met1 | before the pins (met1, met2) |
 |---|---|---|---|---|
+| windo_cdlao21_1 | 5.88 | 0.00 | A, CLK, X, dyn1, dyn2, fb1, fb2, pullup, clkb | |
 | windo_cdlao22_1 | 7.15 | 0.00 | A, D, CLK, X, dyn1, dyn2, fb1, fb2, pullup, clkb | 3.39, 0.76 |
 | windo_dand2f_1 | 1.35 | 0.00 | dyn, fb, s2 | 0.62, 0.00 |
+| windo_dmux2f_1 | 1.52 | 0.00 | dyn, fb, foot | |
+| windo_dor2f_1 | 0.96 | 0.00 | CLK, fb, foot | |
 | windo_tclkdly_1 | 0.63 | 0.00 | Y1, n2, n3 | 1.03, 0.00 |
 | windo_tclkmux2_1 | 12.28 | 0.00 | every net but ctrl2_n_b | 12.37, 11.85 |
 
-The figures before the pins are those of the layouts released on 40d580f, whose pins had no access point in a block (design review N5), and those of windo_dand2f_1 and windo_cdlao22_1 are of the cells before their resizing.
+The figures before the pins are those of the layouts released on 40d580f, whose pins had no access point in a block (design review N5), and those of windo_dand2f_1 and windo_cdlao22_1 are of the cells before their resizing. windo_dor2f_1, windo_cdlao21_1 and windo_dmux2f_1 were drawn after the pins.
 
 ## Characterisation
 
