@@ -18,16 +18,19 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 | windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | | not built | |
 | windo_clkbuf_4 | clock buffer | | not built | |
 
-Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. doc/dynamic_timing.rst gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
+Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. windo_dmux2f_1 adds two rules of its own: S and SN are never high together, and A0 and A1 are stable before CLK rises. doc/dynamic_timing.rst gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
 
-The dynamic cells are sized to be faster than the kit's static cell of the nearest function on the arc that every stage after the first sees. doc/kit_comparison.md sets their delay, energy and leakage beside the kit's, from one run of the characteriser on signoff's extraction of both (make lib JOBS=6 of fc1ca02).
+The dynamic cells are sized to be faster than the kit's static cell of the nearest function on the arc that every stage after the first sees. doc/kit_comparison.md sets their delay, energy and leakage beside the kit's, from one run of the characteriser on signoff's extraction of both (make lib JOBS=7 of 1eaa90f).
 
 | cell | kit cell | slowest data arc, tt / ss (ps) | ratio tt / ss | CLK arc ratio tt / ss | width ratio |
 |---|---|---|---|---|---|
 | windo_dand2f_1 | and2_1 | 188.4 / 285.6 | 0.92 / 0.93 | 0.90 / 0.95 | 2.4 |
+| windo_dor2f_1 | or2_1 | 176.4 / 258.1 | 0.61 / 0.55 | 0.67 / 0.61 | 2.4 |
 | windo_cdlao22_1 | a22o_1 | 252.5 / 392.4 | 0.93 / 0.99 | 1.18 / 1.26 | 7.4 |
+| windo_cdlao21_1 | a21o_1 | 240.8 / 372.7 | 1.07 / 1.16 | 1.47 / 1.57 | 8.8 |
+| windo_dmux2f_1 | mux2_1 | 213.4 / 331.0 | 0.59 / 0.54 | 0.57 / 0.55 | 1.6 |
 
-The speed is bought with width, energy and clock load. windo_dand2f_1 has a feedback inverter on its keeper and two footer fingers, and windo_cdlao22_1 has two legs to each stack, a common always-on pull-up under its NAND2 and a clock-bar nfet on X, at 33 devices against 10 in a22o_1, 5.3 times its energy per cycle and 7.9 fF on each of CLK and FCLK (windo_dand2f_1 sizing, windo_cdlao22_1 sizing). A first stage sees the CLK arc, on which windo_cdlao22_1 is 1.18 and 1.26 times a22o_1. windo_tclkmux2_1 is 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for much of the width. No cell changed width when its pins gained access points and met2 left the cells. windo_tclkmux2_1 kept its 49 sites by a new stick and netlist: each group of transmission gates has its own complement inverter beside it (four in place of two), so that no complement runs the length of the cell, and one lane column gives TAP2 and CTRL1 room (without it the cell is 48 sites and does not route).
+The speed is bought with width, energy and clock load. windo_dand2f_1 has a feedback inverter on its keeper and two footer fingers, and windo_cdlao22_1 has two legs to each stack, a common always-on pull-up under its NAND2 and a clock-bar nfet on X, at 33 devices against 10 in a22o_1, 5.3 times its energy per cycle and 7.9 fF on each of CLK and FCLK (windo_dand2f_1 sizing, windo_cdlao22_1 sizing). A first stage sees the CLK arc, on which windo_cdlao22_1 is 1.18 and 1.26 times a22o_1. windo_dor2f_1 and windo_dmux2f_1 replace gates whose kit versions are slow (or2_1 is a NOR2 and an inverter, mux2_1 a transmission-gate multiplexer with an inverted select), so a single dynamic node with the sizes of windo_dand2f_1 is 0.54 to 0.67 times their delay. windo_cdlao21_1 has the output stage of windo_cdlao22_1 and misses the speed target: 1.07 and 1.16 times a21o_1 on the data arc. The common pull-up that holds its all-high state within the rise-fall row sets most of that arc, and every sizing that held the row at both corners was slower than a21o_1 at ss (windo_cdlao21_1 sizing, What was tried). signoff/pending holds it. windo_tclkmux2_1 is 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for much of the width. No cell changed width when its pins gained access points and met2 left the cells. windo_tclkmux2_1 kept its 49 sites by a new stick and netlist: each group of transmission gates has its own complement inverter beside it (four in place of two), so that no complement runs the length of the cell, and one lane column gives TAP2 and CTRL1 room (without it the cell is 48 sites and does not route).
 
 ## Metal inside the cells
 
@@ -47,7 +50,7 @@ The figures before the pins are those of the layouts released on 40d580f, whose 
 
 ## Characterisation
 
-`make lib` runs the characteriser, `python3 -m char`, on the netlist that `signoff extract signoff/windo.toml CELL` writes to build/extracted. It writes build/lib/windo__tt_025C_1v80.lib and build/lib/windo__ss_100C_1v60.lib for the built cells, and build/kit/kit__tt_025C_1v80.lib and kit__ss_100C_1v60.lib for the kit cells set beside them (sky130_fd_sc_hd__and2_1, a22o_1, mux2_1, clkdlybuf4s50_1 and clkbuf_4, never released). `make verilog` writes build/verilog/CELL.v from the Liberty, and `make kit-comparison` writes doc/kit_comparison.md and doc/kit_comparison.csv. char/cells.toml gives each cell's stacks or functions, and the legal rule comes from signoff/windo.toml.
+`make lib` runs the characteriser, `python3 -m char`, on the netlist that `signoff extract signoff/windo.toml CELL` writes to build/extracted. It writes build/lib/windo__tt_025C_1v80.lib and build/lib/windo__ss_100C_1v60.lib for the built cells, and build/kit/kit__tt_025C_1v80.lib and kit__ss_100C_1v60.lib for the kit cells set beside them (sky130_fd_sc_hd__and2_1, or2_1, a22o_1, a21o_1, mux2_1, clkdlybuf4s50_1 and clkbuf_4, never released). `make verilog` writes build/verilog/CELL.v from the Liberty, and `make kit-comparison` writes doc/kit_comparison.md and doc/kit_comparison.csv. char/cells.toml gives each cell's stacks or functions, and the legal rule comes from signoff/windo.toml.
 
 | item | value |
 |---|---|
@@ -74,28 +77,28 @@ signoff's arcs check simulates every entry that one move of one input can make u
 
 The Verilog model of a dynamic cell is a user-defined primitive written from the statetable. Each path of the specify block takes its delays from the 4th slew and 4th load entry of its tables (the slowest group where a pair has several), and a comment in the block says so. tests/test_char_verilog.py checks that every delay is that entry, and that each model compiles and simulates in Icarus Verilog with no warning.
 
-The run of `make lib JOBS=6` on fc1ca02, with the resized windo_dand2f_1 and windo_cdlao22_1 and the FCLK arc taken after CLK, took 762 s of wall time and 2,578 s of CPU time (user and system, Verilog included) for the four cells and the five kit cells at both corners, on a machine of 8 cores shared with other runs. The time of each cell and corner is that of its run folder, from the deck's writing to the last line of ngspice's log. The run of 3cceac2 on the first cells is beside it.
+The run of `make lib JOBS=7` on 1eaa90f, with windo_dor2f_1, windo_cdlao21_1 and windo_dmux2f_1 added, took 693 s of wall time and 2,990 s of CPU time (user and system, with the extraction of the new cells) for the seven cells and the seven kit cells at both corners, on a machine of 8 cores. The time of each cell and corner is that of its run folder, from the deck's writing to the last line of ngspice's log. The run of fc1ca02 on the first four cells is beside it.
 
-| cell | arcs per corner | CPU s, tt and ss | on 3cceac2 |
+| cell | arcs per corner | CPU s, tt and ss | on fc1ca02 |
 |---|---|---|---|
-| windo_dand2f_1 | 7 | 22, 23 | 18, 20 |
-| windo_cdlao22_1 | 17 | 423, 506 | 177, 223 |
-| windo_tclkdly_1 | 2 | 20, 19 | 17, 15 |
-| windo_tclkmux2_1 | 16 | 610, 760 | 597, 758 |
-| the four cells | 42 | 2,383 | 1,825 |
-| the five kit cells | | 228 | |
+| windo_dand2f_1 | 7 | 16, 22 | 22, 23 |
+| windo_dor2f_1 | 9 | 27, 32 | |
+| windo_cdlao22_1 | 17 | 389, 475 | 423, 506 |
+| windo_cdlao21_1 | 13 | 164, 200 | |
+| windo_dmux2f_1 | 14 | 78, 79 | |
+| windo_tclkdly_1 | 2 | 14, 18 | 20, 19 |
+| windo_tclkmux2_1 | 16 | 547, 672 | 610, 760 |
+| the seven cells | 78 | 2,733 | |
+| the seven kit cells | | 251 | |
 
-The four cells took 2,383 CPU seconds for 84 arcs, 28.4 s an arc. windo_tclkmux2_1 takes 57% of it: 40 transistors in each of 13 instances side by side, whose normal-mode pull-ups need up to 4.7 ns to settle at 60 fF. windo_cdlao22_1 more than doubled with its resizing, from 18 to 33 transistors with their wiring, and its FCLK arc now has a run of its own. Packing its FCLK group with the CLK group, in runs of 13 instances, had cost a third more (1,318 against 988 CPU s in a run of the cell alone), so groups that are quiet at different events no longer share a run. The cells not built yet are projected from the built cell nearest in kind, by instances times events times transistors, and the CDL cells with the output stage of the resized windo_cdlao22_1:
+The seven cells took 2,733 CPU seconds for 156 arcs, 17.5 s an arc. windo_tclkmux2_1 takes 45% of it: 40 transistors in each of 13 instances side by side, whose normal-mode pull-ups need up to 4.7 ns to settle at 60 fF. windo_cdlao22_1 and windo_cdlao21_1 take another 45% with 33 and 31 transistors and their wiring. Packing windo_cdlao22_1's FCLK group with its CLK group, in runs of 13 instances, had cost a third more (1,318 against 988 CPU s in a run of the cell alone), so groups that are quiet at different events never share a run. The two cells not built yet are projected from the built cell nearest in kind:
 
 | cell | projected from | CPU s, tt and ss |
 |---|---|---|
-| windo_dor2f_1 | windo_dand2f_1, 3 instances of about 11 transistors | 105 |
-| windo_cdlao22_2 | windo_cdlao22_1, about 40 transistors | 1,140 |
-| windo_cdlao21_1 | windo_cdlao22_1, 5 instances of about 28 transistors | 356 |
-| windo_dmux2f_1 | windo_cdlao22_1, 8 instances of about 18 transistors | 274 |
+| windo_cdlao22_2 | windo_cdlao22_1, about 40 transistors | 1,040 |
 | windo_clkbuf_4 | the kit's clkbuf_4 | 25 |
 
-The nine cells come to about 4,300 CPU seconds (71 minutes) against the 35 of the budget, and about 4,500 with the kit cells. Bringing it down from the first runs took the grid and corners as they are and changed the work instead: one ngspice run for each cell and corner in place of one for each arc, the side states of an arc side by side in one circuit and its groups packed into runs of one width, the evaluate and ripple arcs of a data pin in one transient, a short settle for events that measure nothing, settling times sized per cell from the first runs, KLU for the larger circuits and device bypass outside the leakage runs. The overrun stands in signoff/pending.
+The nine cells come to about 3,800 CPU seconds (63 minutes) against the 35 of the budget, and about 4,050 with the kit cells. Bringing it down from the first runs took the grid and corners as they are and changed the work instead: one ngspice run for each cell and corner in place of one for each arc, the side states of an arc side by side in one circuit and its groups packed into runs of one width, the evaluate and ripple arcs of a data pin in one transient, a short settle for events that measure nothing, settling times sized per cell from the first runs, KLU for the larger circuits and device bypass outside the leakage runs. The overrun stands in signoff/pending.
 
 ## Set-up
 
@@ -155,12 +158,15 @@ tests/cases/one_device.mag is the magwriter test's golden file, written by `buil
 
 `make check` also runs the pin-access test, `python3 tests/pin_access.py` on every built LEF. It places each cell in OpenROAD on sky130hd rows and tracks in all four orientations, at each of the 17 phases of the site against the met1 tracks and between two kit inverters, and runs the detailed router's pin access. A cell fails when a signal pin of any instance has fewer than two access points, or on any OpenROAD error or warning other than DRT-0349, which the platform's technology LEF raises on every run. The log and report of each cell are kept in build/pin_access/CELL.
 
-On the released cells every signal pin has at least three access points in all four orientations. The least counts per pin, from `python3 tests/pin_access.py build/lef/*.lef` on afa2a0e:
+On the released cells every signal pin has at least three access points in all four orientations. The least counts per pin, from `python3 tests/pin_access.py build/lef/*.lef` on 94621e5:
 
 | cell | least access points per pin |
 |---|---|
+| windo_cdlao21_1 | A 4, B 10, C 4, CLK 24, FCLK 26, X 10 |
 | windo_cdlao22_1 | A 4, B 10, C 4, D 3, CLK 16, FCLK 19, X 3 |
 | windo_dand2f_1 | A 3, B 3, CLK 4, FCLK 3, X 4 |
+| windo_dmux2f_1 | A0 3, A1 3, S 3, SN 3, CLK 4, FCLK 3, X 4 |
+| windo_dor2f_1 | A 3, B 3, CLK 4, FCLK 3, X 4 |
 | windo_tclkdly_1 | A 3, Y1 8, Y2 4 |
 | windo_tclkmux2_1 | CTRL1 24, CTRL2 3, CLK 17, TAP1 7, TAP2 9, DLY 5, FT1 3, FT2 4 |
 

@@ -1,7 +1,7 @@
-<!-- written by make datasheets (python3 -m char.datasheet) from make lib and signoff run signoff/windo.toml of b9593c0 -->
+<!-- written by make datasheets (python3 -m char.datasheet) from make lib and signoff run signoff/windo.toml of 94621e5 -->
 # windo_cdlao22_1
 
-Compound domino AND-OR 2-2. Figures are from make lib and signoff run signoff/windo.toml of b9593c0, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Compound domino AND-OR 2-2. Figures are from make lib and signoff run signoff/windo.toml of 94621e5, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 ![layout of windo_cdlao22_1](windo_cdlao22_1.svg)
 
