@@ -117,22 +117,7 @@ def delay(kind):
             lines += ['x%s %s fclk vpwr 0 0 vpwr vpwr %s %s%s' % (node, nets(levels), node, CELL, suffix),
                       'c%s %s 0 %s' % (node, node, LOAD)]
             fights.append((node, stack, suffix))
-    lines += ['', '.control', 'let half = vdd/2', 'tran 1p 8n 0 5p',
-              'let skew_worst = 0', 'set skew_at = none', 'let slow_worst = 0', 'set slow_at = none']
-    for vector in evaluating():
-        name = state(vector)
-        lines += ['meas tran ev%s trig v(clk) val=$&half rise=2 targ v(e%s) val=$&half rise=2' % (name, name),
-                  'meas tran pr%s trig v(clk) val=$&half fall=2 targ v(e%s) val=$&half fall=2' % (name, name),
-                  'meas tran bare%s trig v(clk) val=$&half rise=2 targ v(b%s) val=$&half rise=2' % (name, name),
-                  'let de = 1e12*ev%s' % name,
-                  'let dp = 1e12*pr%s' % name,
-                  'let db = 1e12*bare%s' % name,
-                  'let skew = 200*abs(de - dp)/(de + dp - abs(de - dp))',
-                  'let slow = 100*(de/db - 1)',
-                  'echo "state ABC = %s: evaluate $&de ps, precharge $&dp ps, skew $&skew %%, '
-                  'evaluate without keepers $&db ps, keeper slowdown $&slow %%"' % name]
-        lines += (keep_largest('skew', 'abc_' + name, 'skew_worst', 'skew_at') +
-                  keep_largest('slow', 'abc_' + name, 'slow_worst', 'slow_at'))
+    lines += write_decks.evaluate_control([state(vector) for vector in evaluating()], 'ABC')
     for index, lag in enumerate(lags):
         for vector in (0b110, 0b001):
             node = 'l%d_%s' % (index, state(vector))

@@ -513,6 +513,26 @@ def keep_largest(figure, case, worst, at):
     return ['if %s gt %s' % (figure, worst), '  let %s = %s' % (worst, figure), '  set %s = %s' % (at, case), 'end']
 
 
+def evaluate_control(states, pins):
+    """Evaluate and precharge from CLK in every state, against the copy without keepers (b nodes)."""
+    lines = ['', '.control', 'let half = vdd/2', 'tran 1p 8n 0 5p',
+             'let skew_worst = 0', 'set skew_at = none', 'let slow_worst = 0', 'set slow_at = none']
+    for state in states:
+        lines += ['meas tran ev%s trig v(clk) val=$&half rise=2 targ v(e%s) val=$&half rise=2' % (state, state),
+                  'meas tran pr%s trig v(clk) val=$&half fall=2 targ v(e%s) val=$&half fall=2' % (state, state),
+                  'meas tran bare%s trig v(clk) val=$&half rise=2 targ v(b%s) val=$&half rise=2' % (state, state),
+                  'let de = 1e12*ev%s' % state,
+                  'let dp = 1e12*pr%s' % state,
+                  'let db = 1e12*bare%s' % state,
+                  'let skew = 200*abs(de - dp)/(de + dp - abs(de - dp))',
+                  'let slow = 100*(de/db - 1)',
+                  'echo "state %s = %s: evaluate $&de ps, precharge $&dp ps, skew $&skew %%, '
+                  'evaluate without keepers $&db ps, keeper slowdown $&slow %%"' % (pins, state)]
+        lines += (keep_largest('skew', pins.lower() + '_' + state, 'skew_worst', 'skew_at') +
+                  keep_largest('slow', pins.lower() + '_' + state, 'slow_worst', 'slow_at'))
+    return lines
+
+
 def cdlao22_delay(kind):
     cell = CDLAO22
     lines = cdlao22_head(kind, ['bare'], kit=True)
@@ -551,22 +571,7 @@ def cdlao22_delay(kind):
             kit_arcs.append(node)
             lines += ['x%s %s 0 0 vpwr vpwr %s sky130_fd_sc_hd__a22o_1' % (node, ' '.join(nets), node),
                       'c%s %s 0 %s' % (node, node, LOAD)]
-    lines += ['', '.control', 'let half = vdd/2', 'tran 1p 8n 0 5p',
-              'let skew_worst = 0', 'set skew_at = none', 'let slow_worst = 0', 'set slow_at = none']
-    for vector in cell.evaluating:
-        state = name(vector)
-        lines += ['meas tran ev%s trig v(clk) val=$&half rise=2 targ v(e%s) val=$&half rise=2' % (state, state),
-                  'meas tran pr%s trig v(clk) val=$&half fall=2 targ v(e%s) val=$&half fall=2' % (state, state),
-                  'meas tran bare%s trig v(clk) val=$&half rise=2 targ v(b%s) val=$&half rise=2' % (state, state),
-                  'let de = 1e12*ev%s' % state,
-                  'let dp = 1e12*pr%s' % state,
-                  'let db = 1e12*bare%s' % state,
-                  'let skew = 200*abs(de - dp)/(de + dp - abs(de - dp))',
-                  'let slow = 100*(de/db - 1)',
-                  'echo "state ABCD = %s: evaluate $&de ps, precharge $&dp ps, skew $&skew %%, '
-                  'evaluate without keepers $&db ps, keeper slowdown $&slow %%"' % state]
-        lines += (keep_largest('skew', 'abcd_' + state, 'skew_worst', 'skew_at') +
-                  keep_largest('slow', 'abcd_' + state, 'slow_worst', 'slow_at'))
+    lines += evaluate_control([name(vector) for vector in cell.evaluating], 'ABCD')
     lines += ['let data_worst = 0', 'set data_at = none']
     for node in arcs:
         lines += ['meas tran t_%s trig v(pin) val=$&half rise=1 targ v(%s) val=$&half rise=1' % (node, node),
