@@ -173,5 +173,6 @@ which fails unless exactly one device has its gate on fb and a terminal on dyn. 
 ## Open
 
 - At ff the skew is 34.6% in the schematic (precharge 167.3 ps against evaluation 124.3 ps). ff is not a corner of the skew row. windo_dand2f_1 shows the same trend (31.0%).
-- The input-rule table of the datasheet, which every dynamic cell shares, says that the data inputs of a first stage (FCLK tied to CLK) may be high while CLK is low. For S and SN this holds in signoff's legal rule, which allows one of them high while FCLK is low, but the dual-rail rule printed above the table asks for both low in precharge.
+- The input-rule table of the datasheet, which every dynamic cell shares, says that the data inputs of a first stage (FCLK tied to CLK) may be high while CLK is low. For a cell with written input rules it now says that they may be high where those rules allow, which for S and SN means neither.
+- The bench's precharge search enters every low-phase state after one evaluation, in the legal evaluating state with the most inputs high (A0, A1 and SN). The mirrored state with S high is not tried.
 - Without its keeper the extraction's skew at tt is 14.9%, against 8.1% with it, so the keeper also pulls evaluation toward precharge. A keeper change must be checked against the skew row.
