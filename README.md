@@ -30,7 +30,7 @@ The dynamic cells are sized to be faster than the kit's static cell of the neare
 | windo_cdlao21_1 | a21o_1 | 240.8 / 372.7 | 1.07 / 1.16 | 1.47 / 1.57 | 8.8 |
 | windo_dmux2f_1 | mux2_1 | 213.4 / 331.0 | 0.59 / 0.54 | 0.57 / 0.55 | 1.6 |
 
-The speed is bought with width, energy and clock load. windo_dand2f_1 has a feedback inverter on its keeper and two footer fingers, and windo_cdlao22_1 has two legs to each stack, a common always-on pull-up under its NAND2 and a clock-bar nfet on X, at 33 devices against 10 in a22o_1, 5.3 times its energy per cycle and 7.9 fF on each of CLK and FCLK (windo_dand2f_1 sizing, windo_cdlao22_1 sizing). A first stage sees the CLK arc, on which windo_cdlao22_1 is 1.18 and 1.26 times a22o_1. windo_dor2f_1 and windo_dmux2f_1 replace gates whose kit versions are slow (or2_1 is a NOR2 of 0.42 um devices with two pfets in series, and an inverter; mux2_1 is two stacks of four 0.42 um devices, an inverter for S and an output inverter), so a single dynamic node with the sizes of windo_dand2f_1 is 0.54 to 0.67 times their delay. windo_cdlao21_1 has the output stage of windo_cdlao22_1 and misses the speed target: 1.07 and 1.16 times a21o_1 on the data arc. The common pull-up that holds its all-high state within the rise-fall row sets most of that arc, and every sizing that held the row at both corners was slower than a21o_1 at ss (windo_cdlao21_1 sizing, What was tried). signoff/pending holds it. windo_tclkmux2_1 is 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for much of the width. No cell changed width when its pins gained access points and met2 left the cells. windo_tclkmux2_1 kept its 49 sites by a new stick and netlist: each group of transmission gates has its own complement inverter beside it (four in place of two), so that no complement runs the length of the cell, and one lane column gives TAP2 and CTRL1 room (without it the cell is 48 sites and does not route).
+The speed is bought with width, energy and clock load. windo_dand2f_1 has a feedback inverter on its keeper and two footer fingers, and windo_cdlao22_1 has two legs to each stack, a common always-on pull-up under its NAND2 and a clock-bar nfet on X, at 33 devices against 10 in a22o_1, 5.3 times its energy per cycle and 7.9 fF on each of CLK and FCLK (windo_dand2f_1 sizing, windo_cdlao22_1 sizing). A first stage sees the CLK arc, on which windo_cdlao22_1 is 1.18 and 1.26 times a22o_1. windo_dor2f_1 and windo_dmux2f_1 replace gates whose kit versions are slow (or2_1 is a NOR2 of 0.42 um devices with two pfets in series, and an inverter; mux2_1 takes each data input through two 0.42 um devices in series in both networks, with an inverter for S and an output inverter), so a single dynamic node with the sizes of windo_dand2f_1 is 0.54 to 0.67 times their delay. windo_cdlao21_1 has the output stage of windo_cdlao22_1 and misses the speed target: 1.07 and 1.16 times a21o_1 on the data arc. The common pull-up that holds its all-high state within the rise-fall row sets most of that arc, and every sizing that held the row at both corners was slower than a21o_1 at ss (windo_cdlao21_1 sizing, What was tried). signoff/pending holds it. windo_tclkmux2_1 is 1.8 times three mux2_1 (4.14 um each). The generator gives every gate contact its own column of the middle band and long-channel keepers three sites each, which accounts for much of the width. No cell changed width when its pins gained access points and met2 left the cells. windo_tclkmux2_1 kept its 49 sites by a new stick and netlist: each group of transmission gates has its own complement inverter beside it (four in place of two), so that no complement runs the length of the cell, and one lane column gives TAP2 and CTRL1 room (without it the cell is 48 sites and does not route).
 
 ## Metal inside the cells
 
