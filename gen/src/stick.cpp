@@ -82,6 +82,60 @@ private:
     Strips out_;
     int segment_count_ = 0;
 
+    // a folded device as the strip names it, with the net of its other side when the count is even
+    struct Fold {
+        std::string name;
+        std::string other;
+        int count = 1;
+    };
+
+    Fold read_fold(const Strip& strip, const std::string& text) const {
+        Fold fold;
+        const auto colon = text.find(':');
+        fold.name = text.substr(0, colon);
+        if (colon != std::string::npos) {
+            fold.other = text.substr(colon + 1);
+            if (fold.name.empty() || fold.other.empty())
+                throw StickError(strip.where, "device [" + text + "] must be written as [NAME:NET]");
+            if (!nets_.count(fold.other))
+                throw StickError(strip.where, "unknown net " + fold.other + " in the " + side_name(strip.side) + " strip");
+        }
+        return fold;
+    }
+
+    void check_fold(const Strip& strip, Fold& fold, int index) const {
+        const Column& column = stick_.columns[index];
+        if (column.finger > 1) {
+            const auto& first = stick_.columns[index - column.finger + 1];
+            const auto& device = strip.side == Side::n ? first.n : first.p;
+            throw StickError(strip.where, "device " + fold.name + " is a finger of " + device->name +
+                                              ", which the strip names once as [" + device->name + "]");
+        }
+        fold.count = column.fingers;
+        const std::string count = std::to_string(fold.count);
+        if (fold.count == 1 && !fold.other.empty())
+            throw StickError(strip.where, "device " + fold.name + " is not folded, so it takes no :" + fold.other);
+        if (fold.count > 1 && fold.count % 2 == 1 && !fold.other.empty())
+            throw StickError(strip.where, "device " + fold.name + " has " + count +
+                                              " fingers, so its other net is the one on its right and it takes no :" +
+                                              fold.other);
+        if (fold.count % 2 == 0 && fold.other.empty())
+            throw StickError(strip.where, "device " + fold.name + " has " + count +
+                                              " fingers, so the strip gives its other net as [" + fold.name + ":NET]");
+    }
+
+    // Fingers alternate their source and drain, so an even count ends on its left net again.
+    void add_inner_nodes(const Strip& strip, const Fold& fold, const std::string& right,
+                         std::vector<std::string>& nets) const {
+        const std::string left = nets.back();
+        if (fold.count % 2 == 0 && right != left)
+            throw StickError(strip.where, "device " + fold.name + " has " + std::to_string(fold.count) +
+                                              " fingers, so its right end is " + left + " and not " + right);
+        const std::string other = fold.count % 2 == 0 ? fold.other : right;
+        for (int node = 1; node < fold.count; ++node)
+            nets.push_back(node % 2 == 1 ? other : left);
+    }
+
     void read(const Strip& strip) {
         const auto words = split_words(strip.order);
         if (words.empty())
@@ -105,6 +159,7 @@ private:
             // nets and devices alternate, starting and ending with a net
             std::vector<std::string> nets;
             std::vector<int> columns;
+            std::optional<Fold> open;
             for (std::size_t k = 0; k < segment.size(); ++k) {
                 const auto& word = segment[k];
                 const bool is_device = word.size() > 2 && word.front() == '[' && word.back() == ']';
@@ -114,20 +169,28 @@ private:
                     throw StickError(strip.where, "nets " + segment[k - 1] + " and " + word + " have no device between them");
                 }
                 if (is_device) {
-                    const std::string name = word.substr(1, word.size() - 2);
-                    const int column = find_device(stick_, name, strip.side, strip.where);
+                    open = read_fold(strip, word.substr(1, word.size() - 2));
+                    const int column = find_device(stick_, open->name, strip.side, strip.where);
+                    check_fold(strip, *open, column);
                     for (const auto& placed : out_.devices)
-                        if (placed.device->name == name)
-                            throw StickError(strip.where, "device " + name + " stands twice in the strips");
+                        if (placed.device->name == open->name)
+                            throw StickError(strip.where, "device " + open->name + " stands twice in the strips");
                     if (column <= previous_column)
-                        throw StickError(strip.where, "device " + name + " stands out of column order");
-                    previous_column = column;
-                    columns.push_back(column);
-                    const auto& owner = stick_.columns[column];
-                    out_.devices.push_back(PlacedDevice{strip.side, column, strip.side == Side::n ? &*owner.n : &*owner.p});
+                        throw StickError(strip.where, "device " + open->name + " stands out of column order");
+                    for (int finger = 0; finger < open->count; ++finger) {
+                        const auto& owner = stick_.columns[column + finger];
+                        columns.push_back(column + finger);
+                        out_.devices.push_back(
+                            PlacedDevice{strip.side, column + finger, strip.side == Side::n ? &*owner.n : &*owner.p});
+                    }
+                    previous_column = columns.back();
                 } else {
                     if (!nets_.count(word))
                         throw StickError(strip.where, "unknown net " + word + " in the " + side_name(strip.side) + " strip");
+                    if (open) {
+                        add_inner_nodes(strip, *open, word, nets);
+                        open.reset();
+                    }
                     nets.push_back(word);
                 }
             }
@@ -199,22 +262,71 @@ int to_nm(double um, const Where& where, const std::string& what) {
 ColumnBuilder& ColumnBuilder::nmos(const std::string& name, const std::string& gate,
                                    double width_um, double length_um, const std::string& model,
                                    int line) {
-    Column& column = owner_.mutable_stick().columns[index_];
-    const Where where = owner_.at(line);
-    if (column.n)
-        throw StickError(where, "column " + column.name + " already has an nmos");
-    column.n = make_device(where, name, gate, width_um, length_um, model);
+    add(Side::n, name, gate, width_um, length_um, model, line);
     return *this;
 }
 
 ColumnBuilder& ColumnBuilder::pmos(const std::string& name, const std::string& gate,
                                    double width_um, double length_um, const std::string& model,
                                    int line) {
-    Column& column = owner_.mutable_stick().columns[index_];
+    add(Side::p, name, gate, width_um, length_um, model, line);
+    return *this;
+}
+
+// one device per finger, named as the netlists name parallel devices
+void ColumnBuilder::add(Side side, const std::string& name, const std::string& gate, double width_um,
+                        double length_um, const std::string& model, int line) {
+    Stick& stick = owner_.mutable_stick();
     const Where where = owner_.at(line);
-    if (column.p)
-        throw StickError(where, "column " + column.name + " already has a pmos");
-    column.p = make_device(where, name, gate, width_um, length_um, model);
+    const Column& first = stick.columns[index_];
+    if (first.n && side == Side::n)
+        throw StickError(where, "column " + first.name + " already has an nmos");
+    if (first.p && side == Side::p)
+        throw StickError(where, "column " + first.name + " already has a pmos");
+
+    const Device device = make_device(where, name, gate, width_um, length_um, model);
+    for (int k = 1; k <= first.fingers; ++k) {
+        Device finger = device;
+        if (k > 1)
+            finger.name = name + "_F" + std::to_string(k);
+        for (const auto& column : stick.columns)
+            for (const auto* other : {column.n ? &*column.n : nullptr, column.p ? &*column.p : nullptr})
+                if (other && other->name == finger.name)
+                    throw StickError(where, "device " + finger.name + " is given twice");
+        Column& column = stick.columns[index_ + k - 1];
+        (side == Side::n ? column.n : column.p) = finger;
+    }
+}
+
+ColumnBuilder& ColumnBuilder::fingers(int count, int line) {
+    Stick& stick = owner_.mutable_stick();
+    const Where where = owner_.at(line);
+    const Column first = stick.columns[index_];
+    if (count < 1)
+        throw StickError(where, "column " + first.name + " has " + std::to_string(count) + " fingers");
+    if (count > kFingersMax)
+        throw StickError(where, "column " + first.name + " has " + std::to_string(count) +
+                                    " fingers, more than the " + std::to_string(kFingersMax) + " a folded device may have");
+    if (first.fingers != 1)
+        throw StickError(where, "column " + first.name + " is folded twice");
+    if (first.n || first.p)
+        throw StickError(where, "column " + first.name + " is folded after its devices");
+    if (index_ + 1 != stick.columns.size())
+        throw StickError(where, "column " + first.name + " is folded after a later column");
+
+    stick.columns[index_].fingers = count;
+    for (int k = 2; k <= count; ++k) {
+        const std::string name = first.name + "_f" + std::to_string(k);
+        for (const auto& column : stick.columns)
+            if (column.name == name)
+                throw StickError(where, "column " + name + " is given twice");
+        Column column;
+        column.name = name;
+        column.where = where;
+        column.finger = k;
+        column.fingers = count;
+        stick.columns.push_back(column);
+    }
     return *this;
 }
 

@@ -37,12 +37,18 @@ struct Device {
     Where where;
 };
 
+// The fingers of a folded device stand in neighbouring columns, finger 1 first.
 struct Column {
     std::string name;
     std::optional<Device> n;
     std::optional<Device> p;
     Where where;
+    int finger = 1;
+    int fingers = 1;
 };
+
+// as many fingers as each output device of the kit's clkbuf_16 has
+constexpr int kFingersMax = 16;
 
 struct Strip {
     Side side = Side::n;
@@ -72,8 +78,14 @@ public:
     ColumnBuilder& pmos(const std::string& name, const std::string& gate, double width_um,
                         double length_um = 0.15, const std::string& model = "pfet_01v8_hvt",
                         int line = __builtin_LINE());
+    // Folds the column's devices into count fingers, in the columns NAME_f2 ... and with the
+    // devices NAME_F2 ...; it must come before the devices.
+    ColumnBuilder& fingers(int count, int line = __builtin_LINE());
 
 private:
+    void add(Side side, const std::string& name, const std::string& gate, double width_um, double length_um,
+             const std::string& model, int line);
+
     StickBuilder& owner_;
     std::size_t index_;
 };

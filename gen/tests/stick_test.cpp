@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE stick
 #include <boost/test/included/unit_test.hpp>
 
+#include <tuple>
+
 #include "place.hpp"
 #include "stick.hpp"
 
@@ -237,4 +239,163 @@ BOOST_AUTO_TEST_CASE(source_is_named_from_its_own_folder) {
     };
     for (const auto& [path, name] : paths)
         BOOST_CHECK_EQUAL(StickBuilder("named", path).stick().where.file, name);
+}
+
+namespace {
+
+// the error of a builder call must name this file and the given line
+template <typename Call>
+void expect_build_error(Call call, int line, const std::string& words) {
+    try {
+        call();
+        BOOST_FAIL("the builder took a garbled call");
+    } catch (const StickError& error) {
+        const std::string text = error.what();
+        BOOST_TEST_INFO(text);
+        BOOST_CHECK(text.find("stick_test.cpp:" + std::to_string(line) + ":") != std::string::npos);
+        BOOST_CHECK(text.find(words) != std::string::npos);
+    }
+}
+
+// an inverter folded into count fingers, whose strips are left to the test
+StickBuilder folded(int count) {
+    StickBuilder s("test_folded");
+    s.inputs({"A"});
+    s.outputs({"Y"});
+    s.column("out").fingers(count).nmos("XN", "A", 0.42).pmos("XP", "A", 1.0);
+    return s;
+}
+
+std::vector<std::string> region_nets(const Strips& strips, Side side) {
+    std::vector<std::string> nets;
+    for (const auto& region : strips.regions)
+        if (region.side == side)
+            nets.push_back(region.net);
+    return nets;
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(finger_count_up_to_the_limit_places) {
+    for (int count : {kFingersMax - 1, kFingersMax}) {
+        auto s = folded(count);
+        s.strip(Side::n, count % 2 ? "Y [XN] VGND" : "Y [XN:VGND] Y");
+        s.strip(Side::p, count % 2 ? "Y [XP] VPWR" : "Y [XP:VPWR] Y");
+        BOOST_TEST_INFO("fingers: " << count);
+        BOOST_CHECK_EQUAL(place(s.stick()).width, 460 * (count + 2));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(finger_count_past_the_limit_names_its_line) {
+    StickBuilder s("test_too_many");
+    const int line = __LINE__ + 1;
+    auto call = [&] { s.column("out").fingers(kFingersMax + 1); };
+    expect_build_error(call, line, "has 17 fingers, more than the 16");
+}
+
+BOOST_AUTO_TEST_CASE(garbled_finger_count_names_its_line) {
+    for (int count : {0, -1, -4}) {
+        StickBuilder s("test_garbled_count");
+        const int line = __LINE__ + 1;
+        auto call = [&] { s.column("out").fingers(count); };
+        expect_build_error(call, line, "column out has " + std::to_string(count) + " fingers");
+    }
+}
+
+BOOST_AUTO_TEST_CASE(misplaced_fold_names_its_line) {
+    {
+        StickBuilder s("test_fold_after_devices");
+        const int line = __LINE__ + 1;
+        auto call = [&] { s.column("out").nmos("XN", "A", 0.42).fingers(2); };
+        expect_build_error(call, line, "folded after its devices");
+    }
+    {
+        StickBuilder s("test_fold_after_later_column");
+        auto out = s.column("out");
+        s.column("next");
+        const int line = __LINE__ + 1;
+        auto call = [&] { out.fingers(2); };
+        expect_build_error(call, line, "folded after a later column");
+    }
+    {
+        StickBuilder s("test_fold_twice");
+        const int line = __LINE__ + 1;
+        auto call = [&] { s.column("out").fingers(2).fingers(2); };
+        expect_build_error(call, line, "column out is folded twice");
+    }
+}
+
+// the names a fold makes must be free, and stay taken afterwards
+BOOST_AUTO_TEST_CASE(names_of_a_fold_are_checked) {
+    {
+        StickBuilder s("test_column_clash");
+        s.column("out_f2");
+        const int line = __LINE__ + 1;
+        auto call = [&] { s.column("out").fingers(2); };
+        expect_build_error(call, line, "column out_f2 is given twice");
+    }
+    {
+        StickBuilder s("test_device_clash");
+        s.column("out").fingers(2).nmos("XN", "A", 0.42);
+        const int line = __LINE__ + 1;
+        auto call = [&] { s.column("other").nmos("XN_F2", "A", 0.42); };
+        expect_build_error(call, line, "device XN_F2 is given twice");
+    }
+    {
+        StickBuilder s("test_device_clash_later");
+        s.column("other").pmos("XN_F2", "A", 0.42);
+        const int line = __LINE__ + 1;
+        auto call = [&] { s.column("out").fingers(2).nmos("XN", "A", 0.42); };
+        expect_build_error(call, line, "device XN_F2 is given twice");
+    }
+}
+
+BOOST_AUTO_TEST_CASE(three_fingers_end_on_their_other_net) {
+    auto s = folded(3);
+    s.strip(Side::n, "Y [XN] VGND");
+    s.strip(Side::p, "VPWR [XP] Y");
+    const Strips strips = read_strips(s.stick(), check_nets(s.stick()));
+    BOOST_CHECK(region_nets(strips, Side::n) == (std::vector<std::string>{"Y", "VGND", "Y", "VGND"}));
+    BOOST_CHECK(region_nets(strips, Side::p) == (std::vector<std::string>{"VPWR", "Y", "VPWR", "Y"}));
+    BOOST_CHECK(strips.width_steps.empty());
+    BOOST_CHECK(strips.breaks.empty());
+}
+
+// a folded device goes on in the segment from the net on its right end
+BOOST_AUTO_TEST_CASE(fold_inside_a_segment) {
+    StickBuilder s("test_fold_in_segment");
+    s.inputs({"A", "B"});
+    s.outputs({"Y"});
+    s.nets({"m"});
+    s.column("a").fingers(2).nmos("XA", "A", 0.65);
+    s.column("b").nmos("XB", "B", 0.65);
+    s.strip(Side::n, "m [XA:Y] m [XB] VGND");
+    const Strips strips = read_strips(s.stick(), check_nets(s.stick()));
+    BOOST_CHECK(region_nets(strips, Side::n) == (std::vector<std::string>{"m", "Y", "m", "VGND"}));
+    BOOST_REQUIRE_EQUAL(strips.devices.size(), 3u);
+    BOOST_CHECK_EQUAL(strips.devices[1].device->name, "XA_F2");
+    BOOST_CHECK_EQUAL(strips.devices[2].column, 2);
+}
+
+BOOST_AUTO_TEST_CASE(strip_that_gets_a_fold_wrong_names_its_line) {
+    const std::vector<std::tuple<int, std::string, std::string>> garbled = {
+        {4, "Y [XN] VGND", "XN has 4 fingers, so the strip gives its other net as [XN:NET]"},
+        {4, "Y [XN:VGND] VGND", "XN has 4 fingers, so its right end is Y and not VGND"},
+        {2, "Y [XN:VGND] Y [XN_F2] VGND", "XN_F2 is a finger of XN, which the strip names once as [XN]"},
+        {2, "Y [XN_F2:VGND] Y", "XN_F2 is a finger of XN"},
+        {3, "Y [XN:VGND] VGND", "XN has 3 fingers, so its other net is the one on its right"},
+        {1, "Y [XN:VGND] VGND", "XN is not folded, so it takes no :VGND"},
+        {2, "Y [XN:vgnd] Y", "unknown net vgnd"},
+        {2, "Y [XN:] Y", "must be written as [NAME:NET]"},
+        {2, "Y [:VGND] Y", "must be written as [NAME:NET]"},
+        {2, "Y [XN:VGND]", "must end with a net"},
+    };
+    for (const auto& [count, order, words] : garbled) {
+        auto s = folded(count);
+        s.strip(Side::p, count % 2 ? "Y [XP] VPWR" : "Y [XP:VPWR] Y");
+        const int line = __LINE__ + 1;
+        s.strip(Side::n, order);
+        BOOST_TEST_INFO(order);
+        expect_error(s.stick(), line, words);
+    }
 }

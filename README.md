@@ -135,6 +135,21 @@ Each stage of the generator has a unit of its own in gen/src.
 | generate | placement, routing and pins of one cell, and the command line |
 | magwriter | the .mag file |
 
+### Folded devices
+
+A device wider than its row allows (0.73 um for an nfet, 1.0 um for a pfet) is drawn as fingers. `column("out").fingers(4)` folds every device that the column is then given into four fingers of the given width, placed in the neighbouring columns out, out_f2, out_f3 and out_f4. The fingers are named as the netlists name parallel devices, so `nmos("XOUTN", "Ab", 0.65)` gives XOUTN, XOUTN_F2, XOUTN_F3 and XOUTN_F4, and each of them must be in the CDL. The count must be given before the column's devices. It is limited to 16, as many as each output device of the kit's clkbuf_16 has, so that a folded device is never wider than the output stage of the kit's widest clock buffer. A count outside 1 to 16 fails with the stick's file and line.
+
+The fingers share their diffusion and alternate source and drain, and their gates are joined by one poly bar with one contact because they are neighbouring columns of one gate net. A strip names a folded device once, by its first finger, and the net written after it is the net on its right end. That net is the other side of the device when the count is odd, so a strip writes `VGND [XOUTN] X` for three fingers. When the count is even the right end is the left net again, and the other side is given inside the brackets, as in `VGND [XOUTN:X] VGND` for four fingers. The segment then goes on from the right end. A strip that names a finger other than the first, gives an even count without its other net, gives the other net of an odd count, or writes the wrong net on the right end fails with its file and line.
+
+| fingers | strip | nets of the nodes, left to right |
+|---|---|---|
+| 1 | `VGND [XOUTN] X` | VGND, X |
+| 2 | `VGND [XOUTN:X] VGND` | VGND, X, VGND |
+| 3 | `VGND [XOUTN] X` | VGND, X, VGND, X |
+| 4 | `VGND [XOUTN:X] VGND` | VGND, X, VGND, X, VGND |
+
+Each node is a diffusion region of its own, and the router joins the regions of one net as it joins any other terminals of the net.
+
 tests/cases/one_device.mag is the magwriter test's golden file, written by `build/gen/magwriter_test --write tests/cases/one_device.mag`. The test compares against it and never writes it.
 
 ## Folders
