@@ -302,18 +302,17 @@ ColumnBuilder& ColumnBuilder::fingers(int count, int line) {
     Stick& stick = owner_.mutable_stick();
     const Where where = owner_.at(line);
     const Column first = stick.columns[index_];
-    if (count < 1)
-        throw StickError(where, "column " + first.name + " has " + std::to_string(count) + " fingers");
-    if (count > kFingersMax)
-        throw StickError(where, "column " + first.name + " has " + std::to_string(count) +
-                                    " fingers, more than the " + std::to_string(kFingersMax) + " a folded device may have");
-    if (first.fingers != 1)
+    if (count < 1 || count > kFingersMax)
+        throw StickError(where, "column " + first.name + " has " + std::to_string(count) + " fingers, outside 1 to " +
+                                    std::to_string(kFingersMax));
+    if (folded_)
         throw StickError(where, "column " + first.name + " is folded twice");
     if (first.n || first.p)
         throw StickError(where, "column " + first.name + " is folded after its devices");
     if (index_ + 1 != stick.columns.size())
         throw StickError(where, "column " + first.name + " is folded after a later column");
 
+    folded_ = true;
     stick.columns[index_].fingers = count;
     for (int k = 2; k <= count; ++k) {
         const std::string name = first.name + "_f" + std::to_string(k);

@@ -37,7 +37,7 @@ struct Device {
     Where where;
 };
 
-// The fingers of a folded device stand in neighbouring columns, finger 1 first.
+// A folded device stands in neighbouring columns, finger 1 first.
 struct Column {
     std::string name;
     std::optional<Device> n;
@@ -78,8 +78,8 @@ public:
     ColumnBuilder& pmos(const std::string& name, const std::string& gate, double width_um,
                         double length_um = 0.15, const std::string& model = "pfet_01v8_hvt",
                         int line = __builtin_LINE());
-    // Folds the column's devices into count fingers, in the columns NAME_f2 ... and with the
-    // devices NAME_F2 ...; it must come before the devices.
+    // Folds every device of the column into count fingers in the columns name_f2 ..., with the
+    // devices NAME_F2 .... The count is given before the devices.
     ColumnBuilder& fingers(int count, int line = __builtin_LINE());
 
 private:
@@ -88,6 +88,7 @@ private:
 
     StickBuilder& owner_;
     std::size_t index_;
+    bool folded_ = false;
 };
 
 class StickBuilder {

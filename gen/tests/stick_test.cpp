@@ -290,7 +290,7 @@ BOOST_AUTO_TEST_CASE(finger_count_past_the_limit_names_its_line) {
     StickBuilder s("test_too_many");
     const int line = __LINE__ + 1;
     auto call = [&] { s.column("out").fingers(kFingersMax + 1); };
-    expect_build_error(call, line, "has 17 fingers, more than the 16");
+    expect_build_error(call, line, "column out has 17 fingers, outside 1 to 16");
 }
 
 BOOST_AUTO_TEST_CASE(garbled_finger_count_names_its_line) {
@@ -298,7 +298,7 @@ BOOST_AUTO_TEST_CASE(garbled_finger_count_names_its_line) {
         StickBuilder s("test_garbled_count");
         const int line = __LINE__ + 1;
         auto call = [&] { s.column("out").fingers(count); };
-        expect_build_error(call, line, "column out has " + std::to_string(count) + " fingers");
+        expect_build_error(call, line, "column out has " + std::to_string(count) + " fingers, outside 1 to 16");
     }
 }
 
@@ -321,6 +321,12 @@ BOOST_AUTO_TEST_CASE(misplaced_fold_names_its_line) {
         StickBuilder s("test_fold_twice");
         const int line = __LINE__ + 1;
         auto call = [&] { s.column("out").fingers(2).fingers(2); };
+        expect_build_error(call, line, "column out is folded twice");
+    }
+    {
+        StickBuilder s("test_fold_once_then_twice");
+        const int line = __LINE__ + 1;
+        auto call = [&] { s.column("out").fingers(1).fingers(2); };
         expect_build_error(call, line, "column out is folded twice");
     }
 }
