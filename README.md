@@ -189,4 +189,4 @@ The views released on 40d580f fail the same test: dand2f CLK, cdlao22 A, C and D
 
 The generator is compiled through ccache, keyed on paths relative to the checkout and blind to the locale, with its cache in build/ccache. signoff copies build/ with the project, so a fault build recompiles only the file its patch touches (the stick, or gen/src/clearance.cpp) and relinks. Each fault run held to one core with `taskset -c 1` took 218 s (swap_ac_cdlao22) and 211 s (router_li1_spacing) on f317c8a, where the copy compiled the generator from scratch, and 65 s and 37 s with the cache.
 
-A run of `.ci/run` on a fresh clone of c674d8d, with an empty HOME and held to 2 cores with `taskset -c 0,1`, took 1,409 s of wall time on 2026-12-21. Its characterisation took 870 s, from the first deck written to the last line of ngspice's logs. The run of 0033993, before the characteriser, took 523 s.
+A run of `.ci/run` on a fresh clone of 96683b3, with the seven built cells, an empty HOME and held to 2 cores with `taskset -c 0,1`, took 2,789 s of wall time on 2026-12-21 on a machine shared with other runs. Its characterisation took 1,585 s, from the first deck written to the last line of ngspice's logs. The run of c674d8d, with the first four cells, took 1,409 s with 870 s of characterisation, and the run of 0033993, before the characteriser, took 523 s. The two cells still to be built add about 1,070 CPU s of characterisation (Characterisation), about 530 s on 2 cores, which brings such a run to about 3,300 s against the 60 minutes that CI allows.
