@@ -2,7 +2,7 @@ import os
 import sys
 
 import write_decks
-from write_decks import HEADER, LOAD, RAMP, keep_largest, ramp_pwl, strip_devices
+from write_decks import HEADER, LOAD, RAMP, keep_largest, ramp_pwl
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CELL = 'windo_cdlao21_1'
@@ -17,7 +17,6 @@ NETLISTS = {
     'extracted': ('.include ../../build/extracted/%s.spice' % CELL, '../../build/benches/extracted',
                   '.include ../../build/extracted/%s.spice' % KIT),
 }
-STRIPPED = {'bare': ('fb1', 'fb2'), 'noclear': ('clkb',)}
 FIGHT_TIMES = (0.25e-9, 0.5e-9, 1e-9, 4e-9)
 
 
@@ -40,20 +39,12 @@ def nets(levels):
 
 def strip_all(source, folder):
     """The copies of the cell in source without its keepers (bare) and without XCLEAR (noclear), in folder."""
-    text = open(source).read()
-    os.makedirs(folder, exist_ok=True)
-    for suffix, gates in STRIPPED.items():
-        with open(os.path.join(folder, '%s_%s.spice' % (CELL, suffix)), 'w') as out:
-            out.write(strip_devices(text, CELL, gates, suffix))
+    write_decks.write_stripped(source, folder, CELL)
 
 
 def head(kind, stripped=(), kit=False):
-    cell, folder, kit_netlist = NETLISTS[kind]
-    lines = [HEADER.replace('write_decks.py', 'cdlao21_decks.py'), '.include benches/stimulus.cir', cell]
-    lines += ['.include %s/%s_%s.spice' % (folder, CELL, suffix) for suffix in stripped]
-    if kit:
-        lines.append(kit_netlist)
-    return lines + ['', 'vpwr vpwr 0 {vdd}', 'vhigh high 0 {vdd}']
+    return write_decks.stripped_head(NETLISTS, CELL, kind, stripped, kit,
+                                     HEADER.replace('write_decks.py', 'cdlao21_decks.py'))
 
 
 def data_arcs():

@@ -491,13 +491,18 @@ def write_stripped(source, folder, cell='windo_cdlao22_1'):
             out.write(strip_devices(text, cell, gates, suffix))
 
 
-def cdlao22_head(kind, stripped=(), kit=False):
-    cell, folder, kit_netlist = CDLAO22_NETLISTS[kind]
-    lines = [HEADER, '.include benches/stimulus.cir', cell]
-    lines += ['.include %s/windo_cdlao22_1_%s.spice' % (folder, suffix) for suffix in stripped]
+def stripped_head(netlists, cell, kind, stripped=(), kit=False, header=HEADER):
+    """A CDL cell's deck head: the cell, its copies without devices and the kit cell beside it."""
+    netlist, folder, kit_netlist = netlists[kind]
+    lines = [header, '.include benches/stimulus.cir', netlist]
+    lines += ['.include %s/%s_%s.spice' % (folder, cell, suffix) for suffix in stripped]
     if kit:
         lines.append(kit_netlist)
     return lines + ['', 'vpwr vpwr 0 {vdd}', 'vhigh high 0 {vdd}']
+
+
+def cdlao22_head(kind, stripped=(), kit=False):
+    return stripped_head(CDLAO22_NETLISTS, 'windo_cdlao22_1', kind, stripped, kit)
 
 
 def level_nets(bits):
