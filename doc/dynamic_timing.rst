@@ -48,7 +48,7 @@ The keeper rows measure the lowest dynamic node above the switching threshold of
 Cell benches
 ------------
 
-signoff's spec check runs ``benches/cell_bench.py`` once for each built cell and corner, on its own extraction of the cell. The bench finds each dynamic node by name, ``dyn`` in a cell of one stack and ``dyn1``, ``dyn2`` for the stacks of a CDL cell in the order of char/cells.toml, and the feedback node of the same suffix (``fb``, ``fb1``) where the cell has one. A missing node stops the bench, because every keeper figure is read on these nets, and they are the nets that the layout labels for a planted fault.
+signoff's spec check runs ``benches/cell_bench.py`` once for each built cell and corner, on its own extraction of the cell. The bench finds each dynamic node by name, ``dyn`` in a cell whose stacks share one node (one stack, or ``nodes = 1`` in char/cells.toml, as in windo_dor2f_1 and windo_dmux2f_1) and ``dyn1``, ``dyn2`` for the stacks of a CDL cell in the order of char/cells.toml, and the feedback node of the same suffix (``fb``, ``fb1``) where the cell has one. A missing node stops the bench, because every keeper figure is read on these nets, and they are the nets that the layout labels for a planted fault.
 
 - Every dynamic node is driven from one swept source with CLK high and FCLK low. The output gate's threshold is where X equals the swept level, which ties both inputs of a NAND2, and a feedback inverter's threshold is where its output equals it. Each node is held to the higher of the output gate's threshold and that of its own feedback inverter, and a keeper figure is the least margin over every node and case.
 - The charge-sharing search tries four histories for every pair. The previous vector's inputs fall together as CLK and FCLK start to fall, or once they have fallen. Each of these is tried again with FCLK falling while CLK is still high and a vector with a whole stack high rising after it, which is the end of a test window. The present inputs otherwise rise once CLK has risen. windo_dand2f_1 has 8 pairs, windo_cdlao22_1 has 224 and windo_dmux2f_1 has 96.

@@ -1,4 +1,4 @@
-* the worst charge-sharing case of the cell bench, set up by hand on signoff's extraction (make extract): FCLK
+* the worst charge-sharing case of the cell bench, written out as a deck of its own on signoff's extraction (make extract): FCLK
 * follows CLK up and falls again 0.1 ns after its ramp, which ends a test window with foot at 0 V, and then B
 * rises alone, or A alone, or both; the copy without the keeper line shows the droop that sharing alone leaves
 .include benches/stimulus.cir

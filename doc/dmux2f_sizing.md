@@ -115,7 +115,7 @@ The cell bench of the specification rows gave these figures on signoff's extract
 
 The highest X with CLK low came with A0 = 0, A1 = 1, SN = 1 and FCLK high at both corners. The search covers 20 legal low-phase states, each entered after an evaluation with A0, A1 and SN high. The worst of the 96 charge-sharing pairs closed a test window after an evaluation and then raised a whole stack with the footer off. The lowest noise margin came with all four data inputs at 40% of VDD, which leaks through both stacks at once.
 
-The same bench on the extraction with its keeper line removed (cell_bench.py run by hand with signoff's corner headers) gave keeper_noise of -794 mV at tt and -481 mV at ss, with dyn falling to 0.0 V and 0.25 V. The noise row therefore tells a kept node from an unkept one.
+The same bench on the extraction with its keeper line removed (cell_bench.py run directly with the corner headers that signoff wrote) gave keeper_noise of -794 mV at tt and -481 mV at ss, with dyn falling to 0.0 V and 0.25 V. The noise row therefore tells a kept node from an unkept one.
 
 ## Beside mux2_1
 

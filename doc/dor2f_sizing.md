@@ -58,7 +58,7 @@ The keeper margins and the precharge level come from the cell bench (benches/cel
 |---|---|---|
 | benches/sizing/dor2f_delay.cir | cdl/windo_dor2f_1.cdl | CLK arcs per state, data arcs, keeper slowdown, cost of the whole keeping circuit |
 | benches/sizing/dor2f_delay_extracted.cir | build/extracted/windo_dor2f_1.spice and its copy without the keeper, or2_1 from build/extracted | the same, with or2_1's slowest arc |
-| benches/sizing/dor2f_share_extracted.cir | the same | the worst charge-sharing case set up by hand |
+| benches/sizing/dor2f_share_extracted.cir | the same | the worst charge-sharing case of the bench in a deck of its own |
 | `signoff sim ... --schematic` | the CDL | the four specification rows |
 | `signoff sim ...` | signoff's extraction | the four specification rows |
 | `python3 -m char --only windo_dor2f_1 sky130_fd_sc_hd__or2_1 --jobs 2 --out /tmp/dor2f-lib --kit-out /tmp/dor2f-kit` | signoff's extraction | Liberty of both cells |
@@ -109,7 +109,7 @@ The charge-sharing search runs 24 pairs. With FCLK switching with CLK, the only 
 
 ## Second simulation
 
-`dor2f_share_extracted.cir` builds the worst case by hand on the extraction: FCLK rises with CLK and falls 0.1 ns after its ramp, then the input rises. It gives the lowest dyn below, next to the bench's worst pair with the previous inputs falling with CLK, which is the history the deck copies.
+`dor2f_share_extracted.cir` writes the worst case out as a deck of its own on the extraction: FCLK rises with CLK and falls 0.1 ns after its ramp, then the input rises. It gives the lowest dyn below, next to the bench's worst pair with the previous inputs falling with CLK, which is the history the deck copies.
 
 | Lowest dyn (V) | tt | ss |
 |---|---|---|
