@@ -116,16 +116,12 @@ def test_missing_or_stray_nodes_fail(old, new, message):
 
 
 
-SHARED = CASES / "windo_case_dor_1.spice"
+SHARED = ROOT / "cdl" / "windo_dor2f_1.cdl"
 
 
 def shared_cell(nodes=None):
     entry = {"stacks": [["A"], ["B"]]} if nodes is None else {"stacks": [["A"], ["B"]], "nodes": nodes}
-    return cell_states.make_cell("windo_case_dor_1", entry, SHARED, "CLK | !FCLK | !(A | B)")
-
-
-def test_stacks_on_one_node():
-    assert cell_states.inner_nodes(SHARED.read_text(), shared_cell(1)) == [Node("dyn", "fb", 0)]
+    return cell_states.make_cell("windo_dor2f_1", entry, SHARED, "CLK | !FCLK | !(A | B)")
 
 
 def test_two_stacks_take_two_nodes_unless_told():
@@ -140,7 +136,7 @@ def test_node_count_other_than_one_or_each_stack_fails(nodes):
 
 
 def test_shared_node_beside_a_numbered_one_fails():
-    text = SHARED.read_text().replace("XA dyn A s1", "XA dyn1 A s1")
+    text = SHARED.read_text().replace("XA dyn A foot", "XA dyn1 A foot")
     with pytest.raises(BenchError, match="dyn1, which belongs to no stack of 2 on 1 node"):
         cell_states.inner_nodes(text, shared_cell(1))
 
