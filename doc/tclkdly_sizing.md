@@ -137,7 +137,7 @@ A netlist of windo_tclkmux2_1 (`cdl/windo_tclkmux2_1.cdl`) appeared in the tree 
 | Window of mode 11 (ps) | 780.0 | 1348.7 | 554.3 |
 | window_tap2 error | +17.3% | +21.1% | +9.2% |
 
-All figures come from `slice_window_mux.cir`. At tt, CLK reaches A 5 ps sooner than through the stand-in, but Y1 falls 19 ps later and the path from Y1 to the FT1 buffer output takes 316 ps instead of 272 ps. Both windows are then far outside the 5% band, so the taps must be tuned again on the sized multiplexer. Two scratch chains were run through copies of that deck at tt only, both with tap 2 moved to position 3 and a lighter position 2. With position 1 as it is, the errors were +9.3% and +4.6%. With the nfet pair of position 1 at 0.84 um, they were -13.1% and -5.5%. The seven positions can therefore reach the target at tt, but the tracking over the corners has to be checked again, because a wider nfet pair at position 1 moves the ss ratio (see Rise and fall).
+All figures come from `slice_window_mux.cir`. At tt, CLK reaches A 5 ps sooner than through the stand-in, but Y1 falls 19 ps later and the path from Y1 to the FT1 buffer output takes 316 ps instead of 272 ps. Both windows are then far outside the 5% band, so the taps must be tuned again on the sized multiplexer. Two scratch chains were run through copies of that deck at tt only, both with tap 2 moved to position 3 and a lighter position 2. With position 1 as it is, the errors were +9.3% and +4.6%. With the nfet pair of position 1 at 0.84 um, they were -13.1% and -5.5%. The seven positions can therefore reach the target at tt, but a retune at tt alone leaves ss long: on the extracted windo_tclkdly_1 and windo_tclkmux2_1 both windows are also long at ss, by more than at tt, because the tap path slows more from tt to ss than d1 and d2 do. A wider nfet pair at position 1 also moves the ss ratio (see Rise and fall).
 
 ## Rise and fall
 
@@ -162,7 +162,7 @@ The chain and skew decks are run from the project root with `python3 benches/cor
 
 ## Open
 
-- The taps were tuned on stand-ins of windo_tclkmux2_1 and windo_clkbuf_4, which carry more of the window than the chain. Through the sized windo_tclkmux2_1 the windows are 11.8% and 17.3% long at tt, so the taps and widths must be tuned again on the sized multiplexer and buffer, inside the seven positions.
+- The taps were tuned on stand-ins of windo_tclkmux2_1 and windo_clkbuf_4, which carry more of the window than the chain. Through the sized windo_tclkmux2_1 the windows are 11.8% and 17.3% long at tt, so the taps and widths must be tuned again, at tt and ss, on the sized multiplexer and buffer, inside the seven positions.
 - The window, d1 and d2 must be taken on the extracted routed block by the window bench. The schematic allowance above is a guess, and the window here is measured at the buffer output rather than at each footer pin.
 - The plan speaks of a dozen footer gates on each FT buffer, but by the block table FT2 drives three. The windows use three, and the twelve-footer figures above show the size of the difference.
 - d1 and d2 were taken on 20 and 25 vectors chosen by cell state, not on all 512.
