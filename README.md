@@ -18,9 +18,9 @@ Every cell is drawn by the project's own layout generator from two hand-written 
 | windo_cdlao22_2 | X = (A & B) \| (C & D), drive 2 | | not built | |
 | windo_clkbuf_4 | clock buffer | | not built | |
 
-Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. windo_dmux2f_1 adds two rules of its own: S and SN are never high together, and A0 and A1 are stable before CLK rises. Timing and margins of the dynamic cells gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
+Every dynamic cell precharges its output low while CLK is low. A state is legal when, while CLK is low, FCLK is low or at least one input of each stack is low. windo_dmux2f_1 adds two rules of its own: S and SN are never high together, and A0 and A1 are stable before CLK rises. [Timing and margins of the dynamic cells](doc/dynamic_timing.rst) gives the rules for their arcs and margins. signoff/pending lists everything that is not built or not met yet, with the reason.
 
-The dynamic cells are sized to be faster than the kit's static cell of the nearest function on the arc that every stage after the first sees. Windo cells beside the kit sets their delay, energy and leakage beside the kit's, from one run of the characteriser on signoff's extraction of both (make lib JOBS=7 of 1eaa90f).
+The dynamic cells are sized to be faster than the kit's static cell of the nearest function on the arc that every stage after the first sees. [Windo cells beside the kit](doc/kit_comparison.md) sets their delay, energy and leakage beside the kit's, from one run of the characteriser on signoff's extraction of both (make lib JOBS=7 of 1eaa90f).
 
 | cell | kit cell | slowest data arc, tt / ss (ps) | ratio tt / ss | CLK arc ratio tt / ss | width ratio |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The figures before the pins are those of the layouts released on 40d580f, whose 
 
 ngspice is started once for each cell and corner. Every side state of an arc is an instance of the cell in the same circuit, and the arcs of a cell are packed into runs of equal width, so one transient measures every state of a group at one grid point and the largest delay is kept. A data pin of a dynamic cell evaluates X and then ripples it low in the same transient: CLK falls with FCLK held high and the pin falls as soon as CLK is low. The runs of all cells and corners are spread over `JOBS` processes (by default the count that `make -j` gives, else every core), the longest first, and each has its own folder under build/char. A run that stops, a measure that is missing and an output that ends more than 10% from its rail stop the characteriser with the cell, corner, arc and grid point, and no Liberty is left behind.
 
-A dynamic cell's output is a state in Liberty (a statetable on CLK, FCLK and the data pins, and `function : "IQ"`), and CLK is a clock pin. Its arcs are these, as Timing and margins of the dynamic cells asks:
+A dynamic cell's output is a state in Liberty (a statetable on CLK, FCLK and the data pins, and `function : "IQ"`), and CLK is a clock pin. Its arcs are these, as [Timing and margins of the dynamic cells](doc/dynamic_timing.rst) asks:
 
 | arc | Liberty | state |
 |---|---|---|
